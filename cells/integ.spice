@@ -1,0 +1,55 @@
+* ----------------------------------------------------------------------------------------------------
+* integ.spice: auto-zeroed mirror-loaded integrator with coupled outputs
+* ----------------------------------------------------------------------------------------------------
+* A positive product pulls ia down, so outn is coupled from ia and outp from ib. No integration
+* capacitor is added, because the devices already put about 160 fF on each node.
+
+.subckt integ ia ib vbp vcmp az azb rst rstb outp outn vdd vss
+
+* ----------------------------------------------------------------------------------------------------
+* Fixed sources
+* ----------------------------------------------------------------------------------------------------
+xpfa  ia  vbp  vdd  vdd  sg13_lv_pmos  w=80u   l=0.5u   ng=8  as=18.2p  ad=15.2p   ps=103.6u  pd=83.04u  $ 1.25 mA, 80% of the side, at Vov 0.4, ID/W 15, gm/ID 4.4 for low noise, L 0.5 typ table
+xpfb  ib  vbp  vdd  vdd  sg13_lv_pmos  w=80u   l=0.5u   ng=8  as=18.2p  ad=15.2p   ps=103.6u  pd=83.04u  $ as xpfa
+
+* ----------------------------------------------------------------------------------------------------
+* Dynamic sources and az switches
+* ----------------------------------------------------------------------------------------------------
+xpda  ia  ga   vdd  vdd  sg13_lv_pmos  w=14u   l=0.2u   ng=2  as=4.76p  ad=2.66p   ps=29.36u  pd=14.76u  $ 0.2 mA at Vov 0.27, ID/W 13, L 0.2 typ table; node at 0.36 to 0.70 V
+xpdb  ib  gb   vdd  vdd  sg13_lv_pmos  w=14u   l=0.2u   ng=2  as=4.76p  ad=2.66p   ps=29.36u  pd=14.76u  $ as xpda
+xnsa  ia  az   ga   vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1  as=1.02p  ad=1.02p   ps=6.68u   pd=6.68u   $ Ron 1.5 kohm at Vgs-Vt 0.15, keeps the az loop damped
+xnsb  ib  az   gb   vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1  as=1.02p  ad=1.02p   ps=6.68u   pd=6.68u   $ as xnsa
+xnua  ga  azb  ga   vss  sg13_lv_nmos  w=1.5u  l=0.13u  ng=1  as=0.51p  ad=0.51p   ps=3.68u   pd=3.68u   $ half-size dummy of xnsa
+xnub  gb  azb  gb   vss  sg13_lv_nmos  w=1.5u  l=0.13u  ng=1  as=0.51p  ad=0.51p   ps=3.68u   pd=3.68u   $ half-size dummy of xnsb
+xcma  ga  vdd            cap_cmim      w=6u    l=6u                                                     $ 54 fF memory, with Ron inside the damping limit
+xcmb  gb  vdd            cap_cmim      w=6u    l=6u                                                     $ as xcma
+
+* ----------------------------------------------------------------------------------------------------
+* Leak cancellation
+* ----------------------------------------------------------------------------------------------------
+* The follower drains and the loads leave about 0.7 mS on each node, and the held dynamic gate follows
+* the node through its overlap capacitance. That would lose half the signal before the strobe. The
+* cross-coupled pair cancels most of it for the differential mode only; more gm makes fast_cold
+* regenerate.
+xpca  ia  ib   vdd  vdd  sg13_lv_pmos  w=7.5u  l=0.2u   ng=2  as=2.55p  ad=1.425p  ps=16.36u  pd=8.26u   $ gm 0.8 mS at 0.11 mA, gm/ID 7, L 0.2 typ table
+xpcb  ib  ia   vdd  vdd  sg13_lv_pmos  w=7.5u  l=0.2u   ng=2  as=2.55p  ad=1.425p  ps=16.36u  pd=8.26u   $ as xpca
+
+* ----------------------------------------------------------------------------------------------------
+* Coupling and reset
+* ----------------------------------------------------------------------------------------------------
+xcsa  ia    outn           cap_cmim      w=10u   l=10u                                                    $ 150 fF, 0.88 divider into 15 fF of comparator
+xcsb  ib    outp           cap_cmim      w=10u   l=10u                                                    $ as xcsa
+xpra  outn  rstb vcmp vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1  as=0.34p  ad=0.34p   ps=2.68u   pd=2.68u   $ Ron 3 kohm at Vsg 0.85, small for low injection
+xprb  outp  rstb vcmp vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1  as=0.34p  ad=0.34p   ps=2.68u   pd=2.68u   $ as xpra
+
+* ----------------------------------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------------------------------
+cw_ia    ia    vss  10f   $ estimated wire load
+cw_ib    ib    vss  10f   $ estimated wire load
+cw_ga    ga    vss  3f    $ estimated wire load
+cw_gb    gb    vss  3f    $ estimated wire load
+cw_outp  outp  vss  5f    $ estimated wire load
+cw_outn  outn  vss  5f    $ estimated wire load
+
+.ends integ

@@ -1,0 +1,29 @@
+# ----------------------------------------------------------------------------------------------------
+# correlation.py: correlation of a received pulse with a template
+# ----------------------------------------------------------------------------------------------------
+"""Integrated product of a pulse and a template, and its normalised form."""
+import numpy as np
+
+from . import MeasurementError
+
+
+def gaussian_monocycle(time, centre, sigma, peak):
+    """First derivative of a Gaussian, scaled to a peak of `peak` (positive lobe first for peak > 0)."""
+    x = (np.asarray(time, float) - centre) / sigma
+    return -peak * np.sqrt(np.e) * x * np.exp(-0.5 * x * x)
+
+
+def integrated(time, pulse, template):
+    """The integral of pulse * template over the record, in V^2 s."""
+    time = np.asarray(time, float)
+    if len(time) < 2 or len(pulse) != len(time) or len(template) != len(time):
+        raise MeasurementError("pulse, template and time must be records of equal length")
+    return float(np.trapezoid(np.asarray(pulse) * np.asarray(template), time))
+
+
+def normalised(time, pulse, template):
+    """Correlation coefficient between -1 and 1. A silent pulse or template is refused."""
+    energy = integrated(time, pulse, pulse) * integrated(time, template, template)
+    if energy <= 0:
+        raise MeasurementError("the pulse or the template is silent")
+    return integrated(time, pulse, template) / np.sqrt(energy)

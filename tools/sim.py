@@ -1,0 +1,86 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------------------------------
+# sim.py: run one deck at one corner outside signoff
+# ----------------------------------------------------------------------------------------------------
+"""Design runs of a bench deck at a corner of signoff/dolir.limits.toml.
+
+The header matches the one that signoff writes: the kit's corner sections, the seed, the temperature and
+the corner's parameters. Includes of the deck are made absolute, so the run folder can sit anywhere.
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice")
+
+
+def corners():
+    limits = tomllib.loads((ROOT / "signoff/dolir.limits.toml").read_text())
+    return {corner["name"]: corner for corner in limits["corner"]}
+
+
+def header(corner, seed=None):
+    end = "_mismatch" if seed else ""
+    process = corner["process"]
+    sections = {"MOSlv": f"mos_{process}{end}", "MOShv": f"mos_{process}{end}", "RES": f"res_{corner.get('res', 'typ')}{end}",
+                "CAP": f"cap_{corner.get('cap', 'typ')}{end}", "HBT": f"hbt_{corner.get('hbt', 'typ')}{end}",
+                "DIO": f"dio_{process if process in ('ss', 'ff') else 'tt'}"}
+    lines = [f".lib {MODELS}/models/corner{name}.lib {section}" for name, section in sections.items()]
+    lines += [f".option seed={seed or 1}", f".temp {corner['temp']}"]
+    return lines
+
+
+def spiceinit(folder):
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in sorted((MODELS / "osdi").glob("*.osdi"))]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def body(deck):
+    """The deck without its title and .end, with includes made absolute and $ROOT filled in."""
+    lines = deck.read_text().replace("$ROOT", str(ROOT)).split("\n")[1:]
+
+    def absolute(match):
+        path = Path(match[2])
+        if not path.is_absolute():
+            path = deck.parent / path if (deck.parent / path).exists() else ROOT / path
+        return f"{match[1]}{path.resolve()}"
+
+    lines = [re.sub(r"""(?i)^(\.include\s+['"]?)([^'"\s]+)""", absolute, line) for line in lines]
+    return [line for line in lines if line.strip().lower() != ".end"]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("deck", type=Path)
+    parser.add_argument("--corner", default="typ")
+    parser.add_argument("--seed", type=int, help="draw mismatch with this seed")
+    parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, after the corner's")
+    parser.add_argument("--dir", type=Path, help="run folder (default build/sim/DECK/CORNER)")
+    args = parser.parse_args()
+
+    corner = corners()[args.corner]
+    folder = args.dir or ROOT / "build/sim" / args.deck.stem / args.corner
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+
+    params = [("vdd", corner["vdd"]), *corner.get("params", {}).items(), *(item.split("=", 1) for item in args.param)]
+    text = [f"* {args.deck.stem} at {args.corner}", *header(corner, args.seed), *body(args.deck.resolve())]
+    text += [f".param {name}={value}" for name, value in params]
+    (folder / "run.sp").write_text("\n".join(text) + "\n.end\n")
+
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", OPENBLAS_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    sys.stdout.write(done.stdout)
+    sys.stderr.write(done.stderr[-4000:])
+    return done.returncode
+
+
+if __name__ == "__main__":
+    sys.exit(main())
