@@ -3,7 +3,8 @@ noise: input-referred noise of the core at the template peak, .noise estimate
 * noise.sp: output noise over the gain from the RF port
 * ----------------------------------------------------------------------------------------------------
 * az is held closed, so each integration node sits at its own rest level, and 1 uF returns it to
-* ground through a noiseless sense resistor. The circuit is clocked, so this is an estimate.
+* ground through a noiseless sense resistor. The circuit is clocked, so this is an estimate. The
+* 1 uF holds are put in only after the template run, whose first step they stall.
 
 .include ../cells/bias.spice
 .include ../cells/tgen.spice
@@ -16,6 +17,7 @@ noise: input-referred noise of the core at the template peak, .noise estimate
 
 .param vdd    = 1.2
 .param xpk    = 0.1
+.param hold   = 1p
 
 * ----------------------------------------------------------------------------------------------------
 * Supply, bias and template generator
@@ -59,9 +61,9 @@ vstb   stb    0     0
 xcomp  outp outn stb dout doutb vdd 0  comp
 xdoutl doutl dout vdd 0 sg13g2_inv_1
 .ic v(dout)=0 v(doutb)={vdd}
-chda   xcore.ia  sa  1u
+chda   xcore.ia  sa  {hold}
 rsa    sa     0     10  noisy=0
-chdb   xcore.ib  sb  1u
+chdb   xcore.ib  sb  {hold}
 rsb    sb     0     10  noisy=0
 
 
@@ -77,6 +79,7 @@ let template_peak_mv = (abs(peak_high) + abs(peak_low) + abs(abs(peak_high) - ab
 let half_peak = template_peak_mv / 2e3
 echo "template_peak_mv = $&template_peak_mv"
 alterparam xpk = $&half_peak
+alterparam hold = 1u
 reset
 
 set wr_singlescale

@@ -2,11 +2,18 @@ offset: input-referred correlation offset of one bit, switching-point search
 * ----------------------------------------------------------------------------------------------------
 * offset.sp: one bit of the channel, signed RF amplitude search
 * ----------------------------------------------------------------------------------------------------
+* The operating point has az closed, as at the end of a bit, so the first bit is the one measured.
 * The first run finds the template centre of rx_code with the RF quiet. The pulse is then placed
 * there, and a binary search over its signed amplitude finds where the decision turns. One run is
 * one mismatch sample, kept across alterparam and reset by the seed option of the header, and a
 * probed threshold shift is compared at every trial so that a redraw voids the run.
 
+.include ../cells/bias.spice
+.include ../cells/tgen.spice
+.include ../cells/phases.spice
+.include ../cells/mult.spice
+.include ../cells/integ.spice
+.include ../cells/comp.spice
 .include ../cells/core.spice
 .include ../cells/channel.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -34,7 +41,7 @@ xcode1     code1    code1_n  vdd 0    sg13g2_inv_1
 xcode2     code2    code2_n  vdd 0    sg13g2_inv_1
 
 * ----------------------------------------------------------------------------------------------------
-* RF port: Gaussian monocycle in the second bit, EMF twice the matched amplitude
+* RF port: Gaussian monocycle in the first bit, EMF twice the matched amplitude
 * ----------------------------------------------------------------------------------------------------
 
 brf        rf_source 0       v = {-2 * amplitude * sqrt(exp(1)) / sigma} * (time - {pulse_time}) * exp(-0.5 * ((time - {pulse_time}) / {sigma}) ** 2)
@@ -54,36 +61,36 @@ xdoutinv   dout_n   dout     vdd 0    sg13g2_inv_1
 set num_threads=1
 
 * template centre of rx_code, RF quiet
-tran 10p 42n 0 5p
-meas tran clock_edge when v(clk)=0.5 rise=2
+tran 10p 12n 0 5p
 let template = v(xchannel.tp) - v(xchannel.tn)
-meas tran lobe_time max_at template from=22n to=32n
+meas tran lobe_time max_at template from=2n to=8n
 meas tran centre when template=0 fall=1 td=$&lobe_time
-let probe_first = @n.xchannel.xcore.xmult.xtriode_a1.nsg13_lv_nmos[delvto]
+set centre = "$&centre"
+set probe_first = "$&@n.xchannel.xcore.xmult.xt1.nsg13_lv_nmos[delvto]"
 
-* switching point, 40 mV wide, 12 halvings
-let low = -0.02
-let high = 0.02
-let trial = 0
-while trial < 12
-  let middle = (low + high) / 2
-  alterparam amplitude = $&middle
-  alterparam pulse_time = $&centre
+* switching point, 40 mV wide, 12 halvings; loop state in variables, which outlive the plots.
+* The first draw is kept as printed text of six digits, so a drift under 0.1 uV is rounding.
+set low = -0.02
+set high = 0.02
+repeat 12
+  let middle = ($low + $high) / 2
+  set middle = "$&middle"
+  alterparam amplitude = $middle
+  alterparam pulse_time = $centre
   reset
-  tran 10p 42n 0 5p
-  meas tran decision find v(dout) at=31.9n
-  let probe = @n.xchannel.xcore.xmult.xtriode_a1.nsg13_lv_nmos[delvto]
-  if abs(probe - probe_first) > 1e-12
+  tran 10p 12n 0 5p
+  meas tran decision find v(dout) at=11.9n
+  let drift = abs(@n.xchannel.xcore.xmult.xt1.nsg13_lv_nmos[delvto] - $probe_first)
+  if drift > 1e-7
     echo "Error: the mismatch draw changed between trials of one sample"
   end
   if decision > 0.6
-    let high = middle
+    set high = $middle
   else
-    let low = middle
+    set low = $middle
   end
-  let trial = trial + 1
 end
-let vos_mv = (low + high) / 2 * 1e3
+let vos_mv = ($low + $high) / 2 * 1e3
 if abs(vos_mv) > 19.9
   echo "Error: the switching point lies outside the searched 40 mV"
 end

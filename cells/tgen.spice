@@ -163,19 +163,19 @@ xfan      fa     c5     vss    vss    sg13_lv_nmos w=0.5u   l=0.13u  ng=1 as=0.1
 xfap      fa     c5     vdd    vdd    sg13_lv_pmos w=1u     l=0.13u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                          $ unit size, sharpens the slow chain edge
 xfbn      fb     fa     vss    vss    sg13_lv_nmos w=1u     l=0.13u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                          $ taper of about 3 to the edge chain
 xfbp      fb     fa     vdd    vdd    sg13_lv_pmos w=2u     l=0.13u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                                          $ taper of about 3 to the edge chain
-xfcn      fc     fb     vss    vss    sg13_lv_nmos w=2u     l=0.13u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                                          $ taper of about 3 to the edge chain
-xfcp      fc     fb     vdd    vdd    sg13_lv_pmos w=4u     l=0.13u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                                          $ taper of about 3 to the edge chain
+xfcn      fc     fb     vss    vss    sg13_lv_nmos w=6u     l=0.13u  ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u                                          $ 2x unit, drives the 3x edge inverter at about FO3
+xfcp      fc     fb     vdd    vdd    sg13_lv_pmos w=12u     l=0.13u  ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u                                          $ 2x unit, drives the 3x edge inverter at about FO3
 cw_fa     fa     vss    2f                                                                                                               $ estimated wire load
 cw_fb     fb     vss    2f                                                                                                               $ estimated wire load
 cw_fc     fc     vss    2f                                                                                                               $ estimated wire load
-xe1n      e1     fc     vss    vss    sg13_lv_nmos w=3u     l=0.13u  ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u                                          $ drives e2 and xi at about FO3
-xe1p      e1     fc     vdd    vdd    sg13_lv_pmos w=6u     l=0.13u  ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u                                        $ drives e2 and xi at about FO3
-xe2n      e2     e1     vss    vss    sg13_lv_nmos w=1.6u   l=0.13u  ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u                                        $ its delay sets the pulse width and so the spectral peak
-xe2p      e2     e1     vdd    vdd    sg13_lv_pmos w=3.2u   l=0.13u  ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u                                        $ its delay sets the pulse width and so the spectral peak
-xxin      x      e1     vss    vss    sg13_lv_nmos w=4u     l=0.13u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                                          $ drives two nand inputs at about FO4
-xxip      x      e1     vdd    vdd    sg13_lv_pmos w=8u     l=0.13u  ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u                                        $ drives two nand inputs at about FO4
-xyin      y      e2     vss    vss    sg13_lv_nmos w=4u     l=0.13u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                                          $ same as xi so the pulse edges match
-xyip      y      e2     vdd    vdd    sg13_lv_pmos w=8u     l=0.13u  ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u                                        $ same as xi so the pulse edges match
+xe1n      e1     fc     vss    vss    sg13_lv_nmos w=9u     l=0.13u  ng=3 as=2.16p ad=2.16p ps=13.44u pd=13.44u                                          $ edge inverter, 3x so the x buffers keep sharp edges
+xe1p      e1     fc     vdd    vdd    sg13_lv_pmos w=18u     l=0.13u  ng=3 as=4.32p ad=4.32p ps=25.44u pd=25.44u                                        $ edge inverter, 3x so the x buffers keep sharp edges
+xe2n      e2     e1     vss    vss    sg13_lv_nmos w=4.8u   l=0.13u  ng=3 as=1.152p ad=1.152p ps=7.84u pd=7.84u                                        $ its delay after e1 sets the pulse width and so the spectral peak (5.2 GHz at typ)
+xe2p      e2     e1     vdd    vdd    sg13_lv_pmos w=9.6u   l=0.13u  ng=3 as=2.304p ad=2.304p ps=14.24u pd=14.24u                                        $ its delay after e1 sets the pulse width and so the spectral peak (5.2 GHz at typ)
+xxin      x      e1     vss    vss    sg13_lv_nmos w=12u     l=0.13u  ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u                                          $ drives two 3x nand inputs at about FO3, inverter table
+xxip      x      e1     vdd    vdd    sg13_lv_pmos w=24u     l=0.13u  ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u                                        $ drives two 3x nand inputs at about FO3, inverter table
+xyin      y      e2     vss    vss    sg13_lv_nmos w=12u     l=0.13u  ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u                                          $ drives two 3x nand inputs at about FO3, inverter table
+xyip      y      e2     vdd    vdd    sg13_lv_pmos w=24u     l=0.13u  ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u                                        $ drives two 3x nand inputs at about FO3, inverter table
 cw_e1     e1     vss    2f                                                                                                               $ estimated wire load
 cw_e2     e2     vss    2f                                                                                                               $ estimated wire load
 cw_x      x      vss    2f                                                                                                               $ estimated wire load
@@ -184,26 +184,26 @@ cw_y      y      vss    2f                                                      
 * ----------------------------------------------------------------------------------------------------
 * drivers and differentiators
 * ----------------------------------------------------------------------------------------------------
-xnan1     ga     x      nam    vss    sg13_lv_nmos w=12u     l=0.13u  ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u                                        $ series pull-down, 2x so ga keeps a sharp fall into the 3x driver
-xnan2     nam    y      vss    vss    sg13_lv_nmos w=12u     l=0.13u  ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u                                        $ series pull-down, 2x so ga keeps a sharp fall into the 3x driver
-xnap1     ga     x      vdd    vdd    sg13_lv_pmos w=8u     l=0.13u  ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u                                          $ parallel pull-up, 2x with the pull-down
-xnap2     ga     y      vdd    vdd    sg13_lv_pmos w=8u     l=0.13u  ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u                                          $ parallel pull-up, 2x with the pull-down
+xnan1     ga     x      nam    vss    sg13_lv_nmos w=18u     l=0.13u  ng=3 as=4.32p ad=4.32p ps=25.44u pd=25.44u                                        $ series pull-down, 3x so ga keeps a sharp fall into the 6x driver
+xnan2     nam    y      vss    vss    sg13_lv_nmos w=18u     l=0.13u  ng=3 as=4.32p ad=4.32p ps=25.44u pd=25.44u                                        $ series pull-down, 3x so ga keeps a sharp fall into the 6x driver
+xnap1     ga     x      vdd    vdd    sg13_lv_pmos w=12u     l=0.13u  ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u                                          $ parallel pull-up, 3x with the pull-down
+xnap2     ga     y      vdd    vdd    sg13_lv_pmos w=12u     l=0.13u  ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u                                          $ parallel pull-up, 3x with the pull-down
 cw_nam    nam    vss    1f                                                                                                               $ estimated wire load
-xnbn1     pg     x      nbm    vss    sg13_lv_nmos w=12u     l=0.13u  ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u                                        $ series pull-down, 2x so pg keeps a sharp fall into the 3x pass gate
-xnbn2     nbm    y      vss    vss    sg13_lv_nmos w=12u     l=0.13u  ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u                                        $ series pull-down, 2x so pg keeps a sharp fall into the 3x pass gate
-xnbp1     pg     x      vdd    vdd    sg13_lv_pmos w=8u     l=0.13u  ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u                                          $ parallel pull-up, 2x with the pull-down
-xnbp2     pg     y      vdd    vdd    sg13_lv_pmos w=8u     l=0.13u  ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u                                          $ parallel pull-up, 2x with the pull-down
+xnbn1     pg     x      nbm    vss    sg13_lv_nmos w=18u     l=0.13u  ng=3 as=4.32p ad=4.32p ps=25.44u pd=25.44u                                        $ series pull-down, 3x so pg keeps a sharp fall into the 6x pass gate
+xnbn2     nbm    y      vss    vss    sg13_lv_nmos w=18u     l=0.13u  ng=3 as=4.32p ad=4.32p ps=25.44u pd=25.44u                                        $ series pull-down, 3x so pg keeps a sharp fall into the 6x pass gate
+xnbp1     pg     x      vdd    vdd    sg13_lv_pmos w=12u     l=0.13u  ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u                                          $ parallel pull-up, 3x with the pull-down
+xnbp2     pg     y      vdd    vdd    sg13_lv_pmos w=12u     l=0.13u  ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u                                          $ parallel pull-up, 3x with the pull-down
 cw_nbm    nbm    vss    1f                                                                                                               $ estimated wire load
-xdpn      pp     ga     vss    vss    sg13_lv_nmos w=12u     l=0.13u  ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u                                          $ 6 um2 of MOS capacitor and 100 fF of follower gates behind it: 3x unit-4 gives 20 to 30 ps edges, inverter table
-xdpp      pp     ga     vdd    vdd    sg13_lv_pmos w=24u     l=0.13u  ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u                                        $ 6 um2 of MOS capacitor and 100 fF of follower gates behind it: 3x unit-4 gives 20 to 30 ps edges, inverter table
-xtgn      pg     vdd    pn     vss    sg13_lv_nmos w=12u     l=0.13u  ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u                                          $ pass gate as strong as dp, so its delay matches dp and tp, tn keep equal amplitude
-xtgp      pg     vss    pn     vdd    sg13_lv_pmos w=24u     l=0.13u  ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u                                        $ pass gate as strong as dp, so its delay matches dp and tp, tn keep equal amplitude
+xdpn      pp     ga     vss    vss    sg13_lv_nmos w=24u     l=0.13u  ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u                                          $ 12 um2 of MOS capacitor and 100 fF of follower gates: 6x unit-4 for 20 to 30 ps edges, inverter table
+xdpp      pp     ga     vdd    vdd    sg13_lv_pmos w=48u     l=0.13u  ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u                                        $ 12 um2 of MOS capacitor and 100 fF of follower gates: 6x unit-4 for 20 to 30 ps edges, inverter table
+xtgn      pg     vdd    pn     vss    sg13_lv_nmos w=24u     l=0.13u  ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u                                          $ pass gate as strong as dp, so its delay matches dp and tp, tn keep equal amplitude
+xtgp      pg     vss    pn     vdd    sg13_lv_pmos w=48u     l=0.13u  ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u                                        $ pass gate as strong as dp, so its delay matches dp and tp, tn keep equal amplitude
 cw_ga     ga     vss    2f                                                                                                               $ estimated wire load
 cw_pg     pg     vss    2f                                                                                                               $ estimated wire load
-xcsp      tp     pp     tp     tp     sg13_lv_pmos w=12u     l=0.5u   ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u                                          $ MOS capacitor, well on tp; 12u x 0.5u with xrp sets about 75 mV a side into the follower gates at typ
-xcsn      tn     pn     tn     tn     sg13_lv_pmos w=12u     l=0.5u   ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u                                          $ MOS capacitor, well on tn; matches xcsp
-xrp       tp     vxt    vss    rppd w=2u l=1.2u                                                                                                     $ about 180 ohm, amplitude knob: longer raises the amplitude and lowers the spectral peak (4.9 GHz at typ)
-xrn       tn     vxt    vss    rppd w=2u l=1.2u                                                                                                     $ about 180 ohm, matches xrp
+xcsp      tp     pp     tp     tp     sg13_lv_pmos w=24u     l=0.5u   ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u                                          $ MOS capacitor, well on tp; 24u x 0.5u against 100 fF of follower gates gives 0.24 V tp - tn at typ
+xcsn      tn     pn     tn     tn     sg13_lv_pmos w=24u     l=0.5u   ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u                                          $ MOS capacitor, well on tn; matches xcsp
+xrp       tp     vxt    vss    rppd w=2u l=0.9u                                                                                                     $ about 135 ohm, amplitude knob: longer raises the amplitude and lowers the spectral peak
+xrn       tn     vxt    vss    rppd w=2u l=0.9u                                                                                                     $ about 135 ohm, matches xrp
 cw_pp     pp     vss    3f                                                                                                               $ estimated wire load
 cw_pn     pn     vss    3f                                                                                                               $ estimated wire load
 cw_tp     tp     vss    5f                                                                                                               $ estimated wire load
