@@ -2,7 +2,7 @@ offset: input-referred correlation offset of one bit, switching-point search
 * ----------------------------------------------------------------------------------------------------
 * offset.sp: one bit of the channel, signed RF amplitude search
 * ----------------------------------------------------------------------------------------------------
-* The operating point has az closed, as at the end of a bit, so the first bit is the one measured.
+* The second bit is the one measured, because tgen's first edge after the operating point is late.
 * The first run finds the template centre of rx_code with the RF quiet. The pulse is then placed
 * there, and a binary search over its signed amplitude finds where the decision turns. One run is
 * one mismatch sample, kept across alterparam and reset by the seed option of the header, and a
@@ -41,7 +41,7 @@ xcode1     code1    code1_n  vdd 0    sg13g2_inv_1
 xcode2     code2    code2_n  vdd 0    sg13g2_inv_1
 
 * ----------------------------------------------------------------------------------------------------
-* RF port: Gaussian monocycle in the first bit, EMF twice the matched amplitude
+* RF port: Gaussian monocycle in the second bit, EMF twice the matched amplitude
 * ----------------------------------------------------------------------------------------------------
 
 brf        rf_source 0       v = {-2 * amplitude * sqrt(exp(1)) / sigma} * (time - {pulse_time}) * exp(-0.5 * ((time - {pulse_time}) / {sigma}) ** 2)
@@ -61,9 +61,9 @@ xdoutinv   dout_n   dout     vdd 0    sg13g2_inv_1
 set num_threads=1
 
 * template centre of rx_code, RF quiet
-tran 10p 12n 0 5p
+tran 10p 32n 0 5p
 let template = v(xchannel.tp) - v(xchannel.tn)
-meas tran lobe_time max_at template from=2n to=8n
+meas tran lobe_time max_at template from=22n to=28n
 meas tran centre when template=0 fall=1 td=$&lobe_time
 set centre = "$&centre"
 set probe_first = "$&@n.xchannel.xcore.xmult.xt1.nsg13_lv_nmos[delvto]"
@@ -78,8 +78,8 @@ repeat 12
   alterparam amplitude = $middle
   alterparam pulse_time = $centre
   reset
-  tran 10p 12n 0 5p
-  meas tran decision find v(dout) at=11.9n
+  tran 10p 32n 0 5p
+  meas tran decision find v(dout) at=31.9n
   let drift = abs(@n.xchannel.xcore.xmult.xt1.nsg13_lv_nmos[delvto] - $probe_first)
   if drift > 1e-7
     echo "Error: the mismatch draw changed between trials of one sample"

@@ -57,19 +57,20 @@ xl2       l2     tap2   vdl    vdl    0      sg13g2_nand2_1
 xl3       l3     tap3   vdl    vdl    0      sg13g2_nand2_1
 
 .options method=gear reltol=1e-4
-.save v(clk) v(tp) v(tn) v(tap0) v(tap1) v(tap2) v(tap3) v(vdd) i(vdd)
+.save v(clk) v(tp) v(tn) v(xload.s1) v(xload.s2) v(tap0) v(tap1) v(tap2) v(tap3) v(vdd) i(vdd)
 
 .control
 set num_threads=1
-tran 1p 21.2n 0 2p
+tran 1p 25n 0 2p
 
-* clock edge and taps
+* clock edge and taps, at the second edge: the first edge after the operating point comes about
+* 28 ps late, and the steady state is reached from the second on
 let half = 0.5*v(vdd)[0]
-meas tran tclk when v(clk)=$&half rise=1
-meas tran t0 when v(tap0)=$&half rise=1
-meas tran t1 when v(tap1)=$&half rise=1
-meas tran t2 when v(tap2)=$&half rise=1
-meas tran t3 when v(tap3)=$&half rise=1
+meas tran tclk when v(clk)=$&half rise=2
+meas tran t0 when v(tap0)=$&half rise=2
+meas tran t1 when v(tap1)=$&half rise=2
+meas tran t2 when v(tap2)=$&half rise=2
+meas tran t3 when v(tap3)=$&half rise=2
 let tap_delay0 = t0 - tclk
 let tap_delay1 = t1 - tclk
 let tap_delay2 = t2 - tclk
@@ -81,9 +82,9 @@ echo "tap_delay3 = $&tap_delay3"
 
 * template centre, the zero crossing after the first lobe
 let tpn = v(tp)-v(tn)
-meas tran lobe max tpn
+meas tran lobe max tpn from=21n to=25n
 let half_lobe = 0.5*lobe
-meas tran tlobe when tpn=$&half_lobe rise=1
+meas tran tlobe when tpn=$&half_lobe rise=1 td=21n
 meas tran tzero when tpn=0 fall=1 td=$&tlobe
 let t_centre = tzero - tclk
 echo "t_centre = $&t_centre"
@@ -93,18 +94,22 @@ meas tran iavg avg i(vdd) from=0.9n to=20.9n
 let power_uw = -1e6*iavg*v(vdd)[0]
 echo "power_uw = $&power_uw"
 
-* one template pulse, 1 ps grid, +/- 0.5 ns around the centre
+* one template pulse, 1 ps grid, +/- 0.5 ns around the centre, at tp - tn and at the drains of
+* the RF triodes, where it meets the received pulse
 let first = floor((tzero - 0.5n)/1p)
 let last = first + 1000
 set first = $&first
 set last = $&last
-linearize tpn
+let drain = v(xload.s1) - v(xload.s2)
+linearize tpn drain
 let tw = time[$first,$last]
 let vw = tpn[$first,$last]
+let dw = drain[$first,$last]
 setscale tw
 set wr_singlescale
 set wr_vecnames
 wrdata template.txt vw
+wrdata drain.txt dw
 .endc
 
 .end

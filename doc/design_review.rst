@@ -99,7 +99,7 @@ of ``signoff/dolir.toml`` unless it is called a design run.
 2. Second reading
 =================
 
-A second reading of the plan found two more cases.
+A second reading of the plan found one more case that held.
 
 .. list-table::
    :header-rows: 1
@@ -116,10 +116,27 @@ A second reading of the plan found two more cases.
      - serious
      - An even run that touches code 0 or code 7 keeps the middle code nearer that end.
      - pytest ``test_acq_search.py`` (runs at code 0 and code 7).
-   * - 12
-     - The offset search changes the amplitude with ``alterparam`` and ``reset``. If the mismatch
-       were drawn again at each reset, every trial would see another circuit and sigma would read low.
-     - serious
-     - The header's seed option is read again at each reset, so one sample keeps its draw. The
-       offset bench compares a probed threshold shift at every trial and voids the run if it moves.
-     - pytest ``test_mismatch_reset.py``; the ``offset`` bench's own guard.
+
+3. Changes since the review
+===========================
+
+Two parts of the design now differ from the reviewed plan, and neither has had the review that a
+change of architecture needs. Both are listed in ``signoff/pending`` until it is done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Change
+     - Reason
+     - What a review must work through
+   * - A cross-coupled PMOS pair across the integration nodes
+     - The followers and loads leak about 0.6 mS from each node, which halves the signal before the
+       strobe.
+     - The pair is positive feedback: at fast_cold the node difference grows with a time constant of
+       about +3 ns within the window. Its reset by az at every corner, and its effect on offset and
+       on the model's integrator, must be shown.
+   * - Followers in moderate inversion, with gm about 1.3 times the triode conductance, not 3 times
+     - At 0.8 mA and a 70 mV rest drain voltage the ratio is capped near (gm/ID) x V0, and wider
+       followers load the template drive.
+     - The follower source pole and the share s of the triode current at slow_hot.

@@ -27,3 +27,24 @@ def normalised(time, pulse, template):
     if energy <= 0:
         raise MeasurementError("the pulse or the template is silent")
     return integrated(time, pulse, template) / np.sqrt(energy)
+
+
+def centre(time, template, sigma, step=0.5e-12):
+    """Time at which a Gaussian monocycle of the given sigma, positive lobe first, correlates best.
+
+    The lag runs over the record on a grid of `step`; the record must cover the monocycle at that lag.
+    """
+    time, template = np.asarray(time, float), np.asarray(template, float)
+    if len(time) < 2 or len(template) != len(time):
+        raise MeasurementError("template and time must be records of equal length")
+    if np.ptp(template) <= 1e-9:
+        raise MeasurementError("the template is silent")
+    lags = np.arange(time[0] + 4 * sigma, time[-1] - 4 * sigma, step)
+    if not len(lags):
+        raise MeasurementError("the record is too short for the monocycle")
+    grid = np.arange(time[0], time[-1], step)
+    samples = np.interp(grid, time, template)
+    kernel = gaussian_monocycle(np.arange(-6 * sigma, 6 * sigma + step / 2, step), 0.0, sigma, 1.0)
+    scores = np.correlate(samples, kernel, mode="same")
+    inside = (grid >= lags[0]) & (grid <= lags[-1])
+    return float(grid[inside][np.argmax(scores[inside])])

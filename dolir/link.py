@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasurementError, bits, correlation, spice
+from .waveform import read_table
 
 ROOT = spice.ROOT
 PERIOD = 20e-9
@@ -42,14 +43,19 @@ def sent_bits(path=ROOT / "tests/cases/link_bits.txt"):
 # ----------------------------------------------------------------------------------------------------
 
 def template_centres(setting, codes):
-    """Template centre after the clock edge, in seconds, for each code, from the template bench."""
+    """Template centre after the clock edge, in seconds, for each code, from the template bench.
+
+    The centre is where a received monocycle correlates best with the template at the drains of the
+    RF triodes, which lags tp - tn by the followers' delay.
+    """
     body = spice.deck_body(ROOT / "benches/template.sp")
     centres = {}
     for code in codes:
         values = spice.run(setting, f"placement_code{code}", [*body, f".param code={code}"], minutes=5)
-        if "t_centre" not in values:
-            raise MeasurementError(f"the template bench printed no t_centre at code {code}")
-        centres[code] = values["t_centre"]
+        if "tclk" not in values:
+            raise MeasurementError(f"the template bench printed no clock edge at code {code}")
+        time, drain = read_table(setting.folder / "drain.txt", 2)
+        centres[code] = correlation.centre(time, drain, PULSE_SIGMA) - values["tclk"]
     return centres
 
 
@@ -142,7 +148,6 @@ def main(argv=None):
         values = spice.run(setting, "link", [*spice.deck_body(ROOT / "benches/link.sp"), *link_control(vdd)])
         if "power_mw" not in values:
             raise MeasurementError("the link run printed no power_mw")
-        from .waveform import read_table
         figures, decided = link_figures(read_table(setting.folder / "link.txt", 9), vdd, rx_code, preamble, data)
     except (MeasurementError, OSError, KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -188,3 +188,26 @@ def test_noise_outside_the_record_fails():
     frequency = np.array([1e9, 2e9])
     with pytest.raises(MeasurementError):
         noise.at_frequency(frequency, np.array([1e-9, 1e-9]), 4e9)
+
+
+# ----------------------------------------------------------------------------------------------------
+# Correlation centre
+# ----------------------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("true_centre", [1.23e-9, 1.31e-9])
+def test_centre_of_a_monocycle_template(true_centre):
+    time = np.arange(0.8e-9, 1.8e-9, 1e-12)
+    template = 0.45 + correlation.gaussian_monocycle(time, true_centre, 40e-12, 0.1)
+    assert correlation.centre(time, template - 0.45, 27e-12) == pytest.approx(true_centre, abs=1e-12)
+
+
+def test_centre_of_a_swapped_template_moves_to_a_side_lobe():
+    time = np.arange(0.8e-9, 1.8e-9, 1e-12)
+    template = correlation.gaussian_monocycle(time, 1.3e-9, 27e-12, 0.1)
+    assert abs(correlation.centre(time, -template, 27e-12) - 1.3e-9) > 30e-12
+
+
+def test_centre_of_a_silent_template_fails():
+    time = np.arange(0.8e-9, 1.8e-9, 1e-12)
+    with pytest.raises(MeasurementError):
+        correlation.centre(time, np.zeros_like(time), 27e-12)

@@ -24,6 +24,11 @@ def corners():
     return {corner["name"]: corner for corner in limits["corner"]}
 
 
+def options():
+    """The [spice] options of signoff/dolir.toml, which signoff puts on its seed line."""
+    return tomllib.loads((ROOT / "signoff/dolir.toml").read_text()).get("spice", {}).get("options", "")
+
+
 def header(corner, seed=None):
     end = "_mismatch" if seed else ""
     process = corner["process"]
@@ -31,7 +36,7 @@ def header(corner, seed=None):
                 "CAP": f"cap_{corner.get('cap', 'typ')}{end}", "HBT": f"hbt_{corner.get('hbt', 'typ')}{end}",
                 "DIO": f"dio_{process if process in ('ss', 'ff') else 'tt'}"}
     lines = [f".lib {MODELS}/models/corner{name}.lib {section}" for name, section in sections.items()]
-    lines += [f".option seed={seed or 1}", f".temp {corner['temp']}"]
+    lines += [f".option seed={seed or 1} {options()}", f".temp {corner['temp']}"]
     return lines
 
 
