@@ -35,6 +35,24 @@ capacitors, drivers and pass gates six times the unit, NANDs and the edge stages
 gives 0.24 V at typ, 0.14 V at slow_hot and 0.32 V at fast_cold with the spectral peak at 5.2, 3.9
 and 6.4 GHz. Runs: ``benches/template.sp`` and ``benches/mult_ac.sp`` at typ.
 
+1.4 Late first edge
+-------------------
+Symptom: in the first whole run the link kept code 7 for a pulse placed a third of a step after the
+centre of code 5 (``code_error`` 2 at typ, 10 mV), and at slow_hot every code from 3 up read as
+anticorrelated. Cause: the template bench and the pulse placement timed tgen's first edge after the
+operating point, which comes about 28 ps late at typ, and the delay step was read as 22.7 ps where the
+running channel has 15.7 ps. The step of the running channel is under the 20 to 25 ps of the budget
+(a span of 110 ps against 140), which is still open. Fix: the template bench times the second clock edge, which is already in
+the steady state, and the offset bench measures the second bit. Runs: ``link`` at typ and slow_hot in
+``signoff run``; a three-bit design run that timed the strobe at each edge.
+
+1.5 Operating point of the bank at slow_cold
+--------------------------------------------
+Symptom: the template bench stopped at slow_cold for codes 3 to 7 with "Transient op failed, timestep
+too small". Cause: several bank capacitors switched onto one node. Fix: the simulator option
+``rshunt=1e12`` in ``[spice]`` of ``signoff/dolir.toml`` (1 pA at 1 V to ground at every node).
+Run: ``template`` at slow_cold, code 3.
+
 2. Multiplier and integrator
 ============================
 

@@ -12,7 +12,11 @@ for package in numpy pytest matplotlib; do
     "$python" -c "import $package" 2>/dev/null || missing+=("$package")
 done
 if [ ${#missing[@]} -gt 0 ]; then
-    "$python" -m pip install --quiet "${missing[@]}"
+    # Debian's own Python refuses pip; its packages then come from apt.
+    if ! "$python" -m pip install --quiet "${missing[@]}"; then
+        apt-get update -qq
+        apt-get install -y -qq $(printf 'python3-%s ' "${missing[@]}")
+    fi
 fi
 
 # tools used as installed

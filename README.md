@@ -22,7 +22,42 @@ over a 32-bit preamble and keeps the code of the highest correlation.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistors with junction areas and estimated wire
+loads, no extracted layout yet), from the whole run `signoff run signoff/dolir.toml` of this version.
+The corners are those of `signoff/dolir.limits.toml`. Rows that the specification judges on the
+extracted core (bits at 20 mV, bandwidth, noise) are shown on the schematic until the core is drawn.
+
+| Row | Limit | typ | slow_cold | slow_hot | fast_cold | Status |
+|---|---|---|---|---|---|---|
+| bits correct of 64, 10 mV (link) | 64 | 64 | | | | met |
+| bits correct of 64, 20 mV (link) | 64 | 64 | 64 | 64 | 64 | met on the schematic |
+| supply power, mW (link, 10 mV) | at most 5 | 4.13 | | | | met |
+| multiplier bandwidth, GHz (mult_ac) | at least 5 | 35.3 | 38.4 | 32.5 | 39.2 | met on the schematic |
+| input-referred noise at 4 GHz, nV/rtHz (noise, .noise estimate) | at most 5 | 3.87 | 6.08 | 6.94 | 2.85 | not met at the slow corners |
+| correlation offset sigma, mV (offset, 30 samples) | at most 4 | 4.87 | | | | not met |
+| auto-zero residue after 5 ns, % (az_step) | at most 1 | 0.007 | 0.038 | 0.042 | 0.0002 | met |
+| template spectral peak, GHz, codes 0 to 7 (template) | 3.1 to 10.6 | 5.20 | 3.97 | 3.91 | 6.41 | met |
+| kept code error, 20 mV (link, own row) | at most 1 | 1 | 0 | 0 | 1 | met |
+| eye at the strobe, 20 mV, mV (link, own row) | at least 5 | 23.6 | 15.5 | 8.7 | 25.3 | met |
+| model agreement, bit-error rates, logic bench, reset test, flow | | | | | | not built yet |
+
+Further figures of the same run, which carry no limit, are given below.
+
+| Figure | typ | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| G at the template peak, mS (mult_ac) | 7.46 | 4.52 | 4.20 | 10.04 |
+| template peak tp - tn, mV (mult_ac) | 232 | 127 | 138 | 320 |
+| delay step of the running channel, ps (link placement) | 15.7 | 29.5 | 26.0 | 11.5 |
+| eye at 10 mV, mV (link) | 11.1 | | | |
+| CPU time of one link run, s | 673 to 678 | 699 | 671 | 678 |
+
+The one-bit waveforms at typ with a 10 mV aligned pulse (doc/bit_typ.png) come from the design run
+`benches/bit_wave.sp` on the schematic, drawn by `tools/plot_bit.py`.
+
+![one bit at typ](doc/bit_typ.png)
+
+The open rows and the parts not built yet are listed, with their figures and reasons, in
+`signoff/pending`.
 
 ## 3. Set-up and use
 
