@@ -12,7 +12,7 @@ import sys
 
 import numpy as np
 
-from . import MeasurementError
+from . import MeasurementError, report
 from .waveform import read_table
 
 
@@ -39,13 +39,12 @@ def main(argv=None):
     parser.add_argument("--at", type=float, default=4e9, help="frequency in Hz (default 4 GHz)")
     parser.add_argument("--name", default="vn_4g_nv")
     args = parser.parse_args(argv)
-    try:
+
+    def measure():
         value = port_noise(read_table(args.noise, columns=2), read_table(args.gain, columns=2), args.at)
         print(f"{args.name} = {value * 1e9:.4f}")
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+
+    return report(measure)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from . import MeasurementError
+from . import MeasurementError, report
 from .waveform import read_table
 
 RESAMPLE_S = 1e-12
@@ -37,13 +37,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table", help="wrdata file: time, template")
     args = parser.parse_args(argv)
-    try:
-        time, value = read_table(args.table, columns=2)
-        print(f"peak_ghz = {peak_frequency(time, value) / 1e9:.4f}")
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return report(lambda: print(f"peak_ghz = {peak_frequency(*read_table(args.table, columns=2)) / 1e9:.4f}"))
 
 
 if __name__ == "__main__":
