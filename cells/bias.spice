@@ -1,10 +1,10 @@
 * ----------------------------------------------------------------------------------------------------
 * bias.spice: open-loop replica bias of multiplier and loads
 * ----------------------------------------------------------------------------------------------------
-* No amplifier and no self-bias: every branch is a mirror of the bench current at iref. vyr is a
-* near-threshold diode plus an IR step, so the triode overdrive holds over corners. vxt is a
-* follower replica over an IR step, which sets the triode rest drain voltage. vbp comes from a
-* 1/12 replica of one multiplier pair, so the fixed loads track the pair current.
+* No amplifier and no self-bias. vyr, vxt and vcmp are fed by mirrors of the bench current at iref.
+* vyr is a near-threshold diode plus an IR step, so the triode overdrive holds over corners. vxt is a
+* follower replica over an IR step, which sets the triode rest drain voltage. vbp comes from a 1/12
+* replica of one multiplier pair biased by vxt and vyr, so the fixed loads track the pair current.
 
 .subckt bias iref vxt vyr vbp vcmp vdd vss
 
