@@ -2,6 +2,7 @@
 # __init__.py: dolir measurement and bench package
 # ----------------------------------------------------------------------------------------------------
 """Measurements on ngspice output for the dolir receiver channel."""
+import sys
 
 
 class MeasurementError(Exception):
@@ -10,8 +11,6 @@ class MeasurementError(Exception):
 
 def report(action):
     """Run a command's measurement; print its error and return 1 where the input can't be measured."""
-    import sys
-
     try:
         action()
     except MeasurementError as error:

@@ -39,12 +39,11 @@ def centre(time, template, sigma, step=0.5e-12):
         raise MeasurementError("template and time must be records of equal length")
     if np.ptp(template) <= 1e-9:
         raise MeasurementError("the template is silent")
-    lags = np.arange(time[0] + 4 * sigma, time[-1] - 4 * sigma, step)
-    if not len(lags):
-        raise MeasurementError("the record is too short for the monocycle")
     grid = np.arange(time[0], time[-1], step)
+    inside = (grid >= time[0] + 4 * sigma) & (grid < time[-1] - 4 * sigma)
+    if not inside.any():
+        raise MeasurementError("the record is too short for the monocycle")
     samples = np.interp(grid, time, template)
     kernel = gaussian_monocycle(np.arange(-6 * sigma, 6 * sigma + step / 2, step), 0.0, sigma, 1.0)
     scores = np.correlate(samples, kernel, mode="same")
-    inside = (grid >= lags[0]) & (grid <= lags[-1])
     return float(grid[inside][np.argmax(scores[inside])])

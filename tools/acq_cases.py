@@ -23,7 +23,8 @@ CASES = [
     ("42000024", 0),   # two equal runs: the first is kept
 ]
 
-END_CASES = [case for case in CASES if case[0] in ("44200000", "00000244")]
+# Even runs that touch code 0 or code 7
+END_SCORES = ("44200000", "00000244")
 
 
 def compile_bench(folder):
@@ -44,15 +45,14 @@ def kept(compiled, scores, expected):
 def main():
     with tempfile.TemporaryDirectory() as folder:
         compiled = compile_bench(folder)
-        misses = 0
+        missed = []
         for scores, expected in CASES:
             result = kept(compiled, scores, expected)
             if result is not True:
-                misses += 1
+                missed.append(scores)
                 print(f"miss: {result}", file=sys.stderr)
-        end_misses = sum(kept(compiled, *case) is not True for case in END_CASES)
-    print(f"kept_code_misses = {misses}")
-    print(f"bank_end_misses = {end_misses}")
+    print(f"kept_code_misses = {len(missed)}")
+    print(f"bank_end_misses = {sum(scores in END_SCORES for scores in missed)}")
     return 0
 
 
