@@ -10,7 +10,7 @@ az_step: settling of the integrator's auto-zero loop after a 20 mV step
 .include ../cells/integ.spice
 .include ../cells/comp.spice
 .include ../cells/core.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vdd    = 1.2
 .param step_v = 0.02

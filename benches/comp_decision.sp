@@ -4,7 +4,7 @@ comp_decision: StrongARM comparator decision, kickback and power
 * ----------------------------------------------------------------------------------------------------
 
 .include ../cells/comp.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vdd     = 1.2
 .param vin_mv  = 1

@@ -16,7 +16,7 @@ offset: input-referred correlation offset of one bit, switching-point search
 .include ../cells/comp.spice
 .include ../cells/core.spice
 .include ../cells/channel.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vdd=1.2 rx_code=5
 .param amplitude=0 pulse_time=1n sigma=27p

@@ -12,7 +12,7 @@ template monocycle of tgen at one delay code
 .include ../cells/bias.spice
 .include ../cells/tgen.spice
 .include ../cells/mult.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * ----------------------------------------------------------------------------------------------------
 * supplies

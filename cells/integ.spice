@@ -42,14 +42,4 @@ xcsb  ib    outp           cap_cmim      w=10u   l=10u                          
 xpra  outn  rstb vcmp vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1  as=0.34p  ad=0.34p   ps=2.68u   pd=2.68u   $ Ron 3 kohm at Vsg 0.85, small for low injection
 xprb  outp  rstb vcmp vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1  as=0.34p  ad=0.34p   ps=2.68u   pd=2.68u   $ as xpra
 
-* ----------------------------------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------------------------------
-cw_ia    ia    vss  10f   $ estimated wire load
-cw_ib    ib    vss  10f   $ estimated wire load
-cw_ga    ga    vss  3f    $ estimated wire load
-cw_gb    gb    vss  3f    $ estimated wire load
-cw_outp  outp  vss  5f    $ estimated wire load
-cw_outn  outn  vss  5f    $ estimated wire load
-
 .ends integ

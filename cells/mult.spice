@@ -30,17 +30,4 @@ xf2  ib  tn  s2  vss  sg13_lv_nmos  w=50u  l=0.13u  ng=10  as=11p    ad=9.5p   p
 xf3  ib  tp  s3  vss  sg13_lv_nmos  w=50u  l=0.13u  ng=10  as=11p    ad=9.5p   ps=64.4u   pd=53.8u   $ as xf1
 xf4  ia  tn  s4  vss  sg13_lv_nmos  w=50u  l=0.13u  ng=10  as=11p    ad=9.5p   ps=64.4u   pd=53.8u   $ as xf1
 
-* ----------------------------------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------------------------------
-cw_rfg  rfg  vss  8f    $ estimated wire load
-cw_s1   s1   vss  3f    $ estimated wire load
-cw_s2   s2   vss  3f    $ estimated wire load
-cw_s3   s3   vss  3f    $ estimated wire load
-cw_s4   s4   vss  3f    $ estimated wire load
-cw_tp   tp   vss  8f    $ estimated wire load
-cw_tn   tn   vss  8f    $ estimated wire load
-cw_ia   ia   vss  6f    $ estimated wire load
-cw_ib   ib   vss  6f    $ estimated wire load
-
 .ends mult

@@ -5,7 +5,8 @@
 """Design runs of a bench deck at a corner of signoff/dolir.limits.toml.
 
 The header matches the one that signoff writes: the kit's corner sections, the seed, the temperature and
-the corner's parameters. Includes of the deck are made absolute, so the run folder can sit anywhere.
+the corner's parameters. Includes of the deck are made absolute, with $PDK_ROOT filled in, so the run
+folder can sit anywhere.
 """
 import argparse
 import os
@@ -16,7 +17,12 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice")
+
+
+def kit_models():
+    if not os.environ.get("PDK_ROOT"):
+        raise SystemExit("sim: PDK_ROOT is not set")
+    return Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice")
 
 
 def corners():
@@ -35,14 +41,14 @@ def header(corner, seed=None):
     sections = {"MOSlv": f"mos_{process}{end}", "MOShv": f"mos_{process}{end}", "RES": f"res_{corner.get('res', 'typ')}{end}",
                 "CAP": f"cap_{corner.get('cap', 'typ')}{end}", "HBT": f"hbt_{corner.get('hbt', 'typ')}{end}",
                 "DIO": f"dio_{process if process in ('ss', 'ff') else 'tt'}"}
-    lines = [f".lib {MODELS}/models/corner{name}.lib {section}" for name, section in sections.items()]
+    lines = [f".lib {kit_models()}/models/corner{name}.lib {section}" for name, section in sections.items()]
     lines += [f".option seed={seed or 1} {options()}", f".temp {corner['temp']}"]
     return lines
 
 
 def spiceinit(folder):
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {path}" for path in sorted((MODELS / "osdi").glob("*.osdi"))]
+    lines += [f"osdi {path}" for path in sorted((kit_models() / "osdi").glob("*.osdi"))]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
@@ -51,7 +57,7 @@ def body(deck):
     lines = deck.read_text().replace("$ROOT", str(ROOT)).split("\n")[1:]
 
     def absolute(match):
-        path = Path(match[2])
+        path = Path(os.path.expandvars(match[2]))
         if not path.is_absolute():
             path = deck.parent / path if (deck.parent / path).exists() else ROOT / path
         return f"{match[1]}{path.resolve()}"
