@@ -15,15 +15,17 @@ xbias    iref vxt vyr vbp vcmp vdd 0                                   bias
 vclock   clock_source 0  pulse(0 {vdd} 2n 50p 50p 9.95n 20n)
 rclock   clock_source clk 50
 xtgen    clk 0 0 0 vxt tpg tng tap0 tap1 tap2 tap3 vdd 0               tgen
-xphases  clk tap0 tap1 tap2 tap3 azl azbl rstl rstbl stbl stbbl vdd 0  phases
+xphases  clk tap0 tap1 tap2 tap3 azl azbl azcl azcbl rstl rstbl stbl stbbl vdd 0  phases
 xload    rfl tpg tng vxt vyr vdd vdd vdd 0                             mult
 rrfl     rfl     0       50
 
 * ----------------------------------------------------------------------------------------------------
-* Phases held: az and rst closed
+* Phases held: az, azc and rst closed
 * ----------------------------------------------------------------------------------------------------
 vaz    az     0     {vdd}
 vazb   azb    0     0
+vazc   azc    0     {vdd}
+vazcb  azcb   0     0
 vrst   rst    0     {vdd}
 vrstb  rstb   0     0
 
@@ -40,7 +42,7 @@ rrf    rfs    rf    50
 * ----------------------------------------------------------------------------------------------------
 * Core and comparator load
 * ----------------------------------------------------------------------------------------------------
-xcore  rf tp tn vxt vyr vbp vcmp az azb rst rstb outp outn vdd 0  core
+xcore  rf tp tn vxt vyr vbp vcmp az azb azc azcb rst rstb outp outn vdd 0  core
 vstb   stb    0     0
 xcomp  outp outn stb dout doutb vdd 0  comp
 xdoutl doutl dout vdd 0 sg13g2_inv_1

@@ -46,6 +46,10 @@ vaz    azs    0     pulse({vdd} 0 20n  40p 40p 1.86n 20n)
 raz    azs    az    50
 vazb   azbs   0     pulse(0 {vdd} 20n  40p 40p 1.86n 20n)
 razb   azbs   azb   50
+vazc   azcs   0     pulse({vdd} 0 10n  40p 40p 11.9n 20n)
+razc   azcs   azc   50
+vazcb  azcbs  0     pulse(0 {vdd} 10n  40p 40p 11.9n 20n)
+razcb  azcbs  azcb  50
 vrst   rsts   0     pulse({vdd} 0 20.4n 40p 40p 1.46n 20n)
 rrst   rsts   rst   50
 vrstb  rstbs  0     pulse(0 {vdd} 20.4n 40p 40p 1.46n 20n)
@@ -106,7 +110,7 @@ rrf    rfs    rf    50
 * ----------------------------------------------------------------------------------------------------
 * Core and comparator load
 * ----------------------------------------------------------------------------------------------------
-xcore  rf tp tn vxt vyr vbp vcmp az azb rst rstb outp outn vdd 0  core
+xcore  rf tp tn vxt vyr vbp vcmp az azb azc azcb rst rstb outp outn vdd 0  core
 ccmpp  outp   0     15f    $ estimated comparator input
 ccmpn  outn   0     15f    $ estimated comparator input
 

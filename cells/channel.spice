@@ -7,8 +7,8 @@
 
 xbias    iref vxt vyr vbp vcmp vdd vss                                     bias
 xtgen    clk code0 code1 code2 vxt tp tn tap0 tap1 tap2 tap3 vdd vss      tgen
-xphases  clk tap0 tap1 tap2 tap3 az azb rst rstb stb stbb vdd vss          phases
-xcore    rf tp tn vxt vyr vbp vcmp az azb rst rstb outp outn vdd vss       core
+xphases  clk tap0 tap1 tap2 tap3 az azb azc azcb rst rstb stb stbb vdd vss          phases
+xcore    rf tp tn vxt vyr vbp vcmp az azb azc azcb rst rstb outp outn vdd vss       core
 xcomp    outp outn stb dout doutb vdd vss                                  comp
 
 * wire loads between blocks

@@ -4,7 +4,7 @@
 * A positive product pulls ia down, so outn is coupled from ia and outp from ib. No integration
 * capacitor is added, because the devices already put about 160 fF on each node.
 
-.subckt integ ia ib vbp vcmp az azb rst rstb outp outn vdd vss
+.subckt integ ia ib vbp vcmp az azb azc azcb rst rstb outp outn vdd vss
 
 * ----------------------------------------------------------------------------------------------------
 * Fixed sources
@@ -13,16 +13,30 @@ xpfa  ia  vbp  vdd  vdd  sg13_lv_pmos  w=80u   l=0.5u   ng=8  as=18.2p  ad=15.2p
 xpfb  ib  vbp  vdd  vdd  sg13_lv_pmos  w=80u   l=0.5u   ng=8  as=18.2p  ad=15.2p   ps=103.6u  pd=83.04u  $ as xpfa
 
 * ----------------------------------------------------------------------------------------------------
-* Dynamic sources and az switches
+* Coarse dynamic sources, switched by azc
 * ----------------------------------------------------------------------------------------------------
-xpda  ia  ga   vdd  vdd  sg13_lv_pmos  w=14u   l=0.2u   ng=2  as=4.76p  ad=2.66p   ps=29.36u  pd=14.76u  $ 0.2 mA at Vov 0.27, ID/W 13, L 0.2 typ table; node at 0.36 to 0.70 V
+* azc opens at the falling clock edge, about 10 ns before the window. The fine loop then corrects
+* what the coarse gates froze, noise and injection, and only its own small gm freezes noise at TRIG.
+xpda  ia  ga   vdd  vdd  sg13_lv_pmos  w=14u   l=0.2u   ng=2  as=4.76p  ad=2.66p   ps=29.36u  pd=14.76u  $ 0.2 mA at Vov 0.27, ID/W 13, L 0.2 typ table; absorbs the side mismatch with 1.4 mS
 xpdb  ib  gb   vdd  vdd  sg13_lv_pmos  w=14u   l=0.2u   ng=2  as=4.76p  ad=2.66p   ps=29.36u  pd=14.76u  $ as xpda
-xnsa  ia  az   ga   vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1  as=1.02p  ad=1.02p   ps=6.68u   pd=6.68u   $ Ron 1.5 kohm at Vgs-Vt 0.15, keeps the az loop damped
-xnsb  ib  az   gb   vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1  as=1.02p  ad=1.02p   ps=6.68u   pd=6.68u   $ as xnsa
-xnua  ga  azb  ga   vss  sg13_lv_nmos  w=1.5u  l=0.13u  ng=1  as=0.51p  ad=0.51p   ps=3.68u   pd=3.68u   $ half-size dummy of xnsa
-xnub  gb  azb  gb   vss  sg13_lv_nmos  w=1.5u  l=0.13u  ng=1  as=0.51p  ad=0.51p   ps=3.68u   pd=3.68u   $ half-size dummy of xnsb
+xnsa  ia  azc  ga   vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1  as=1.02p  ad=1.02p   ps=6.68u   pd=6.68u   $ Ron 1.5 kohm at Vgs-Vt 0.15, keeps the coarse loop damped
+xnsb  ib  azc  gb   vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1  as=1.02p  ad=1.02p   ps=6.68u   pd=6.68u   $ as xnsa
+xnua  ga  azcb ga   vss  sg13_lv_nmos  w=1.5u  l=0.13u  ng=1  as=0.51p  ad=0.51p   ps=3.68u   pd=3.68u   $ half-size dummy of xnsa
+xnub  gb  azcb gb   vss  sg13_lv_nmos  w=1.5u  l=0.13u  ng=1  as=0.51p  ad=0.51p   ps=3.68u   pd=3.68u   $ as xnua
 xcma  ga  vdd            cap_cmim      w=6u    l=6u                                                     $ 54 fF memory, with Ron inside the damping limit
 xcmb  gb  vdd            cap_cmim      w=6u    l=6u                                                     $ as xcma
+
+* ----------------------------------------------------------------------------------------------------
+* Fine dynamic sources, switched by az
+* ----------------------------------------------------------------------------------------------------
+xpea  ia  fa   vdd  vdd  sg13_lv_pmos  w=6u    l=1u     ng=1  as=2.04p  ad=2.04p   ps=12.68u  pd=12.68u  $ 25 uA at Vov 0.3, gm/ID 6, L 1 typ table: 0.15 mS sets the noise that freezes at TRIG
+xpeb  ib  fb   vdd  vdd  sg13_lv_pmos  w=6u    l=1u     ng=1  as=2.04p  ad=2.04p   ps=12.68u  pd=12.68u  $ as xpea
+xnfa  ia  az   fa   vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  as=0.34p  ad=0.34p   ps=2.68u   pd=2.68u   $ Ron about 4 kohm, loop overdamped with the 100 fF memory
+xnfb  ib  az   fb   vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  as=0.34p  ad=0.34p   ps=2.68u   pd=2.68u   $ as xnfa
+xnga  fa  azb  fa   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  as=0.17p  ad=0.17p   ps=1.68u   pd=1.68u   $ half-size dummy of xnfa
+xngb  fb  azb  fb   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  as=0.17p  ad=0.17p   ps=1.68u   pd=1.68u   $ as xnga
+xcfa  fa  vdd            cap_cmim      w=8.2u  l=8.2u                                                   $ 100 fF memory, injection of xnfa under 1 mV on it
+xcfb  fb  vdd            cap_cmim      w=8.2u  l=8.2u                                                   $ as xcfa
 
 * ----------------------------------------------------------------------------------------------------
 * Leak cancellation

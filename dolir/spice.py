@@ -27,6 +27,7 @@ class Setting:
     netlist: Path
     params: dict = field(default_factory=dict)
     environment: dict = field(default_factory=dict)
+    temperature: float = 27.0
     cpu_seconds: float = 0.0
 
 
@@ -38,7 +39,7 @@ def setting(corner, folder, params):
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
         told = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in params if f"SIGNOFF_{name.upper()}" in os.environ}
         return Setting(os.environ["SIGNOFF_CORNER"], folder, header, netlist, params | told | {"vdd": os.environ["SIGNOFF_VDD"]},
-                       dict(os.environ))
+                       dict(os.environ), float(os.environ["SIGNOFF_TEMP"]))
 
     sys.path.insert(0, str(ROOT / "tools"))
     import sim
@@ -53,18 +54,19 @@ def setting(corner, folder, params):
     netlist = folder / "cells.spice"
     netlist.write_text("\n".join((ROOT / "cells" / f"{name}.spice").read_text() for name in LEAF_CELLS))
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
-    return Setting(corner, folder, header, netlist, params, environment)
+    return Setting(corner, folder, header, netlist, params, environment, float(entry["temp"]))
 
 
 def deck_body(path):
-    """A deck's lines without title and .end, leaf-cell includes dropped and other includes made absolute."""
+    """A deck's lines without title and .end, the includes of leaf cells and standard cells dropped (run()
+    supplies them, as signoff does) and other includes made absolute."""
     path = Path(path)
     lines = []
     for line in path.read_text().split("\n")[1:]:
         match = re.match(r"""(?i)^\.include\s+['"]?([^'"\s]+)""", line)
         if match:
             name = Path(os.path.expandvars(match[1]))
-            if name.parent.name == "cells" and name.stem in LEAF_CELLS:
+            if (name.parent.name == "cells" and name.stem in LEAF_CELLS) or str(name) == os.path.expandvars(STDCELLS):
                 continue
             if not name.is_absolute() and (path.parent / name).exists():
                 line = f".include {(path.parent / name).resolve()}"
