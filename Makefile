@@ -6,7 +6,7 @@ PYTHON ?= python3
 CORNER ?= typ
 RF_MV  ?= 10
 
-.PHONY: all setup rtl tables link test signoff check clean
+.PHONY: all setup rtl tables link test layout signoff check clean
 
 all: rtl
 
@@ -32,7 +32,11 @@ link: setup rtl
 test: setup rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup rtl
+# drawn core, redrawn on every call since the PCells come from the PDK
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
+signoff: setup rtl layout
 	bash tools/signoff_all.sh
 
 check: test signoff

@@ -71,5 +71,5 @@ brsa       xchannel.outn xchannel.vcmp                  i = v(reseta) * 0.5 * (1
 brsb       xchannel.outp xchannel.vcmp                  i = v(resetb) * 0.5 * (1 + tanh((v(xchannel.rst) - {vdd / 2}) / 0.05))
 
 .options method=gear reltol=1e-4
-.save v(xchannel.stb) v(xchannel.outp) v(xchannel.outn)
+.save v(xchannel.stb) v(xchannel.outp) v(xchannel.outn) v(xchannel.az)
 .end

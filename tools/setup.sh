@@ -20,7 +20,7 @@ if [ ${#missing[@]} -gt 0 ]; then
 fi
 
 # tools used as installed
-for tool in ngspice iverilog signoff make patch; do
+for tool in ngspice iverilog klayout signoff make patch; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not installed" >&2; exit 1; }
 done
 [ -f /usr/local/lib/ngspice/ivlng.so ] || { echo "setup: ngspice has no ivlng.so for d_cosim" >&2; exit 1; }
