@@ -4,6 +4,8 @@ az_step: settling of the integrator's auto-zero loop after a 20 mV step
 * ----------------------------------------------------------------------------------------------------
 * The window of the bit at 20 ns opens as usual with the RF quiet. A differential step is put on the
 * integration nodes through 25 fF just before az closes at 21.9 ns, and the residue is taken 5 ns later.
+* The step's response is the difference from a run without it, because the coarse loop, closed from
+* 21.9 ns on, settles to a rest difference of its own, not to the one that the fine loop left.
 
 .include ../cells/bias.spice
 .include ../cells/mult.spice
@@ -13,7 +15,7 @@ az_step: settling of the integrator's auto-zero loop after a 20 mV step
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vdd    = 1.2
-.param step_v = 0.02
+.param step_v = 0
 
 * ----------------------------------------------------------------------------------------------------
 * Supply and bias
@@ -63,15 +65,25 @@ xdoutl doutl dout vdd 0 sg13g2_inv_1
 
 .control
 set num_threads=1
+
+* without the step
 tran 2p 27n 0 5p
-let vd = v(xcore.ia)-v(xcore.ib)
-meas tran base   find vd at=21.79n
+linearize v(xcore.ia) v(xcore.ib)
+let quiet = v(xcore.ia) - v(xcore.ib)
+set quiet_plot = "$curplot"
+
+* with the step
+alterparam step_v = 0.02
+reset
+tran 2p 27n 0 5p
+linearize v(xcore.ia) v(xcore.ib)
+let vd = v(xcore.ia) - v(xcore.ib) - {$quiet_plot}.quiet
 meas tran stepd  find vd at=21.89n
 meas tran endd   find vd at=26.9n
 meas tran vmin   min vd from=21.9n to=26.9n
-let step_mv     = (stepd-base)*1000
-let residue_pct = abs(endd-base)/abs(stepd-base)*100
-let overshoot_pct = (base-vmin)/abs(stepd-base)*100
+let step_mv       = stepd * 1000
+let residue_pct   = abs(endd) / abs(stepd) * 100
+let overshoot_pct = -vmin / abs(stepd) * 100
 echo "step_mv = $&step_mv"
 echo "residue_pct = $&residue_pct"
 echo "overshoot_pct = $&overshoot_pct"

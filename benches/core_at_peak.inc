@@ -2,7 +2,7 @@
 * core_at_peak.inc: core held at the template peak of its corner
 * ----------------------------------------------------------------------------------------------------
 * Shared by mult_ac and noise. az is held closed, so each integration node sits at its own rest level.
-* xpk is set from a short run of tgen, loaded by the template inputs of a second multiplier
+* xpk is set from a short run of tgen, loaded by the template inputs of a second core
 * and its taps by the phases gates, at code 0, and returns ia and ib to ground through its own sense.
 
 * ----------------------------------------------------------------------------------------------------
@@ -16,7 +16,7 @@ vclock   clock_source 0  pulse(0 {vdd} 2n 50p 50p 9.95n 20n)
 rclock   clock_source clk 50
 xtgen    clk 0 0 0 vxt tpg tng tap0 tap1 tap2 tap3 vdd 0               tgen
 xphases  clk tap0 tap1 tap2 tap3 azl azbl azcl azcbl rstl rstbl stbl stbbl vdd 0  phases
-xload    rfl tpg tng vxt vyr vdd vdd vdd 0                             mult
+xload    rfl tpg tng vxt vyr vbp vcmp vdd 0 vdd 0 vdd 0 outl outlb vdd 0  core
 rrfl     rfl     0       50
 
 * ----------------------------------------------------------------------------------------------------

@@ -66,7 +66,7 @@ let template = v(xchannel.tp) - v(xchannel.tn)
 meas tran lobe_time max_at template from=22n to=28n
 meas tran centre when template=0 fall=1 td=$&lobe_time
 set centre = "$&centre"
-set probe_first = "$&@n.xchannel.xcore.xmult.xt1.nsg13_lv_nmos[delvto]"
+set probe_first = "$&@n.xchannel.xcomp.xin_p.nsg13_lv_nmos[delvto]"
 
 * switching point, 40 mV wide, 9 halvings to 0.08 mV; loop state in variables, which outlive the plots.
 * The first draw is kept as printed text of six digits, so a drift under 0.1 uV is rounding.
@@ -80,7 +80,7 @@ repeat 9
   reset
   tran 10p 28n 0 10p
   meas tran decision find v(dout) at=27.9n
-  let drift = abs(@n.xchannel.xcore.xmult.xt1.nsg13_lv_nmos[delvto] - $probe_first)
+  let drift = abs(@n.xchannel.xcomp.xin_p.nsg13_lv_nmos[delvto] - $probe_first)
   if drift > 1e-7
     echo "Error: the mismatch draw changed between trials of one sample"
   end

@@ -12,6 +12,8 @@ template monocycle of tgen at one delay code
 .include ../cells/bias.spice
 .include ../cells/tgen.spice
 .include ../cells/mult.spice
+.include ../cells/integ.spice
+.include ../cells/core.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * ----------------------------------------------------------------------------------------------------
@@ -46,8 +48,8 @@ xbias     iref   vxt    vyr    vbp    vcmp   vdl    0      bias
 * ----------------------------------------------------------------------------------------------------
 xtgen     clk    code0  code1  code2  vxt    tp     tn     tap0   tap1   tap2   tap3   vdd    0      tgen
 
-* the multiplier's template inputs, RF quiet, drains to the supply of the loads
-xload     rfq    tp     tn     vxt    vyr    vdl    vdl    vdl    0      mult
+* the core's template inputs, RF quiet, az and rst closed, all on the supply of the loads
+xload     rfq    tp     tn     vxt    vyr    vbp    vcmp   vdl    0      vdl    0      vdl    0      outq   outqb  vdl    0      core
 rrfq      rfq    0      50
 
 * each tap drives one gate input of the phases logic
@@ -57,7 +59,7 @@ xl2       l2     tap2   vdl    vdl    0      sg13g2_nand2_1
 xl3       l3     tap3   vdl    vdl    0      sg13g2_nand2_1
 
 .options method=gear reltol=1e-4
-.save v(clk) v(tp) v(tn) v(xload.s1) v(xload.s2) v(tap0) v(tap1) v(tap2) v(tap3) v(vdd) i(vdd)
+.save v(clk) v(tp) v(tn) v(xload.xmult.s1) v(xload.xmult.s2) v(tap0) v(tap1) v(tap2) v(tap3) v(vdd) i(vdd)
 
 .control
 set num_threads=1
@@ -100,7 +102,7 @@ let first = floor((tzero - 0.5n)/1p)
 let last = first + 1000
 set first = $&first
 set last = $&last
-let drain = v(xload.s1) - v(xload.s2)
+let drain = v(xload.xmult.s1) - v(xload.xmult.s2)
 linearize tpn drain
 let tw = time[$first,$last]
 let vw = tpn[$first,$last]

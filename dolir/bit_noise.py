@@ -143,7 +143,7 @@ def main(argv=None):
         density, conductances = node_noise(setting)
         comparator = comparator_noise(setting) * 1e-3
 
-        seed = int(os.environ.get("SIGNOFF_SEED", 1))
+        seed = int(os.environ.get("SIGNOFF_SEED") or 1)
         sigmas = {f"node{side}": sample_sigma(density / np.sqrt(2), NOISE_STEP) for side in "ab"}
         for name, conductance in conductances.items():
             for side in "ab":

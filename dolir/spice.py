@@ -12,7 +12,7 @@ from pathlib import Path
 from . import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAF_CELLS = ("bias", "tgen", "phases", "mult", "integ", "comp")
+LEAF_CELLS = ("bias", "tgen", "phases", "mult", "integ", "core", "comp")
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)")
 
@@ -75,8 +75,16 @@ def deck_body(path):
     return lines
 
 
+def drawn_names(lines, netlist):
+    """Inner nets of the drawn core as an extraction names them: flat, so xinteg.ga becomes xinteg_ga."""
+    if "xinteg_" not in Path(netlist).read_text():
+        return lines
+    return [re.sub(r"\.(xinteg|xmult)\.", r".\1_", line) for line in lines]
+
+
 def run(setting, name, lines, minutes=30):
     """Run one deck in the setting's folder; return its printed values. Any ngspice error raises."""
+    lines = drawn_names(lines, setting.netlist)
     deck = setting.folder / f"{name}.sp"
     text = [f"* {name} at {setting.corner}", setting.header.rstrip(), f".include {setting.netlist}",
             f".include {os.path.expandvars(STDCELLS)}", *lines, *(f".param {key}={value}" for key, value in setting.params.items()), ".end"]

@@ -67,13 +67,15 @@ ROWS = [
 ]
 
 # Metal2 channels below, between and above the rows: tracks of the row below, tracks that both rows
-# share, tracks of the row above, each from the bottom up. NET:W sets a track's width.
+# share, tracks of the row above, each from the bottom up. NET:W sets a track's width. Above the
+# switches, az runs between fa and fb, so that its edge at TRIG kicks the two fine gates alike, and a
+# vss track screens the memory tracks from the other phases.
 CHANNELS = [
     ("",                       "",               ""),
     ("vss:0.8 rf rfg vyr",     "",               "vss:0.8 rfg vyr"),
     ("",                       "s1 s2 s3 s4",    ""),
-    ("vss:0.8 ia ib tp tn",    "",               "vss:0.8 ia ib"),
-    ("ga gb fa fb az azb azc azcb vss:0.8", "",   "vbp vdd:0.8"),
+    ("ia ib tp vss:0.8 tn",    "",               "vss:0.8 ia ib"),
+    ("ga fa az fb gb vss:0.8 azc azcb azb", "",   "vbp vdd:0.8"),
     ("ia ib vdd:0.8",          "",               "ga gb vdd:0.8"),
     ("ia ib vdd:0.8",          "",               "fa fb vdd:0.8"),
     ("ia ib vdd:0.8",          "",               "ia ib vdd:0.8"),
@@ -81,21 +83,25 @@ CHANNELS = [
     ("rstb",                   "",               ""),
 ]
 
-# Metal3 spines: net, centre x, width. Every track of a net runs to each spine of that net.
+# Metal3 spines: net, centre x, width. Every track of a net runs to each spine of that net. The phase
+# spines run outside the supply spines, one on each side, because a phase that reaches one memory node
+# closer than the other kicks the held gates apart when it switches.
 SPINES = [
     ("rfg",    0.0,  0.6), ("vbp",  0.0,  0.6),
-    ("tp",    -1.2,  0.6), ("tn",   1.2,  0.6),
     ("fa",    -1.2,  0.6), ("fb",   1.2,  0.6),
     ("ia",    -2.4,  0.6), ("ib",   2.4,  0.6),
     ("ga",    -3.6,  0.6), ("gb",   3.6,  0.6),
     ("outn",  -4.8,  0.6), ("outp", 4.8,  0.6),
-    ("az",    -6.0,  0.6), ("azb",  6.0,  0.6),
-    ("vcmp",  -7.2,  0.6), ("rstb", 7.2,  0.6),
+    ("vcmp",  -7.2,  0.6),
     ("rf",    -8.4,  0.6), ("vyr",  8.4,  0.6),
     ("rst",   -9.6,  0.6), ("vxt",  9.6,  0.6),
-    ("azc",  -10.8,  0.6), ("azcb", 10.8, 0.6),
     ("vss",  -12.4,  1.6), ("vss", 12.4,  1.6),
     ("vdd",  -12.4,  1.6), ("vdd", 12.4,  1.6),
+    ("az",   -14.0,  0.6), ("az",   14.0, 0.6),
+    ("azb",  -15.2,  0.6), ("azb",  15.2, 0.6),
+    ("azc",  -16.4,  0.6), ("azc",  16.4, 0.6),
+    ("azcb", -17.6,  0.6), ("azcb", 17.6, 0.6),
+    ("rstb", -18.8,  0.6), ("rstb", 18.8, 0.6),
 ]
 
 # MIMs: centre x, below (-1) or above (tier 1, 2) the rows, then the top and bottom plate taps, each
@@ -110,8 +116,9 @@ MIMS = [
     ("xcfb",   5.0,  3, ("n",  2.5), ("n",  7.0)),
 ]
 
-# Ports in the top cell: the edge where each one's spine ends
-PORTS = {"rf": "s", "tp": "s", "tn": "s", "vxt": "s", "vyr": "s", "vss": "s",
+# Ports in the top cell: the edge where each one's spine ends, or for w and e the side where its track
+# ends. The template enters at the sides, level with the followers, which keeps its wiring short.
+PORTS = {"rf": "s", "tp": "w", "tn": "e", "vxt": "s", "vyr": "s", "vss": "s",
          "vbp": "n", "vcmp": "n", "az": "n", "azb": "n", "azc": "n", "azcb": "n", "rst": "n", "rstb": "n", "outp": "n",
          "outn": "n", "vdd": "n"}
 LABELS = ["ia", "ib"]
@@ -131,7 +138,8 @@ CUT = {"Cont": (0.16, 0.20), "Via1": (0.19, 0.29), "Via2": (0.19, 0.29), "Via3":
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
           "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
           "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-          "TopMetal1": (126, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25)}
+          "TopMetal1": (126, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25), "Metal3.pin": (30, 2),
+          "Metal3.text": (30, 25)}
 
 # ----------------------------------------------------------------------------------------------------
 # Drawing helpers
@@ -362,6 +370,8 @@ for name, centre, tier, top_tap, bottom_tap in MIMS:
 # Tracks, spines and ports
 # ----------------------------------------------------------------------------------------------------
 spines = [{"net": net, "x": x, "width": width, "ys": []} for net, x, width in SPINES]
+sides = {"w": top.dbbox().left - 1.0, "e": top.dbbox().right + 1.0}
+labelled = set()
 for tracks in channels:
     for track in tracks:
         if not track["xs"]:
@@ -370,6 +380,15 @@ for tracks in channels:
         lows = [x - 0.4 for x in track["xs"]] + [spine["x"] - spine["width"] / 2 - 0.1 for spine in mine]
         highs = [x + 0.4 for x in track["xs"]] + [spine["x"] + spine["width"] / 2 + 0.1 for spine in mine]
         half = track["width"] / 2
+        edge = PORTS.get(track["net"])
+        if edge in sides and track["net"] not in labelled:
+            labelled.add(track["net"])
+            end = sides[edge]
+            lows.append(end)
+            highs.append(end)
+            inner = end + (1.0 if edge == "w" else -1.0)
+            rect("Metal2.pin", end, track["y"] - half, inner, track["y"] + half)
+            top.shapes(index["Metal2.text"]).insert(pya.DText(track["net"], (end + inner) / 2, track["y"]))
         rect("Metal2", min(lows), track["y"] - half, max(highs), track["y"] + half, track["net"])
         for spine in mine:
             spine["ys"] += [track["y"] - half, track["y"] + half]
@@ -384,7 +403,6 @@ for net, x, y in landings:
 
 whole = top.dbbox()
 bottom, ceiling = whole.bottom - 1.0, whole.top + 1.0
-labelled = set()
 for spine in spines:
     ys, edge = spine["ys"], PORTS.get(spine["net"])
     end = {"s": bottom, "n": ceiling}.get(edge)

@@ -26,8 +26,11 @@ def kit_models():
 
 
 def corners():
-    limits = tomllib.loads((ROOT / "signoff/dolir.limits.toml").read_text())
-    return {corner["name"]: corner for corner in limits["corner"]}
+    """The locked corners, and the crossings of tools/crossings.toml for design runs."""
+    found = {}
+    for path in (ROOT / "signoff/dolir.limits.toml", ROOT / "tools/crossings.toml"):
+        found |= {corner["name"]: corner for corner in tomllib.loads(path.read_text())["corner"]}
+    return found
 
 
 def options():
