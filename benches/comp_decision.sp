@@ -39,19 +39,20 @@ xrst      hold     rst_in   vdd  0  sg13g2_inv_1
 * ----------------------------------------------------------------------------------------------------
 * Inputs
 * ----------------------------------------------------------------------------------------------------
-* Strobes 0 to 4 carry -, +, -, +, - vin_mv, strobe 5 none; vofs_mv is added to every strobe.
-vsp       sp       0        pwl(0 {vbase+vshift}
-+  2.2n {vbase+vshift}  2.3n {vbase+vshift-vstep}  5n {vbase+vshift-vstep}  5.1n {vbase+vshift}
-+ 22.2n {vbase+vshift} 22.3n {vbase+vshift+vstep} 25n {vbase+vshift+vstep} 25.1n {vbase+vshift}
-+ 42.2n {vbase+vshift} 42.3n {vbase+vshift-vstep} 45n {vbase+vshift-vstep} 45.1n {vbase+vshift}
-+ 62.2n {vbase+vshift} 62.3n {vbase+vshift+vstep} 65n {vbase+vshift+vstep} 65.1n {vbase+vshift}
-+ 82.2n {vbase+vshift} 82.3n {vbase+vshift-vstep} 85n {vbase+vshift-vstep} 85.1n {vbase+vshift})
-vsn       sn       0        pwl(0 {vbase-vshift}
-+  2.2n {vbase-vshift}  2.3n {vbase-vshift+vstep}  5n {vbase-vshift+vstep}  5.1n {vbase-vshift}
-+ 22.2n {vbase-vshift} 22.3n {vbase-vshift-vstep} 25n {vbase-vshift-vstep} 25.1n {vbase-vshift}
-+ 42.2n {vbase-vshift} 42.3n {vbase-vshift+vstep} 45n {vbase-vshift+vstep} 45.1n {vbase-vshift}
-+ 62.2n {vbase-vshift} 62.3n {vbase-vshift-vstep} 65n {vbase-vshift-vstep} 65.1n {vbase-vshift}
-+ 82.2n {vbase-vshift} 82.3n {vbase-vshift+vstep} 85n {vbase-vshift+vstep} 85.1n {vbase-vshift})
+* Strobes 0 to 4 carry -, +, -, +, - vin_mv, strobe 5 none. vofs_mv is added to every step; a shift of
+* the rest level would not reach the comparator through the series MIMs.
+vsp       sp       0        pwl(0 {vbase}
++ 2.2n {vbase} 2.3n {vbase+vshift-vstep} 5n {vbase+vshift-vstep} 5.1n {vbase}
++ 22.2n {vbase} 22.3n {vbase+vshift+vstep} 25n {vbase+vshift+vstep} 25.1n {vbase}
++ 42.2n {vbase} 42.3n {vbase+vshift-vstep} 45n {vbase+vshift-vstep} 45.1n {vbase}
++ 62.2n {vbase} 62.3n {vbase+vshift+vstep} 65n {vbase+vshift+vstep} 65.1n {vbase}
++ 82.2n {vbase} 82.3n {vbase+vshift-vstep} 85n {vbase+vshift-vstep} 85.1n {vbase})
+vsn       sn       0        pwl(0 {vbase}
++ 2.2n {vbase} 2.3n {vbase-vshift+vstep} 5n {vbase-vshift+vstep} 5.1n {vbase}
++ 22.2n {vbase} 22.3n {vbase-vshift-vstep} 25n {vbase-vshift-vstep} 25.1n {vbase}
++ 42.2n {vbase} 42.3n {vbase-vshift+vstep} 45n {vbase-vshift+vstep} 45.1n {vbase}
++ 62.2n {vbase} 62.3n {vbase-vshift-vstep} 65n {vbase-vshift-vstep} 65.1n {vbase}
++ 82.2n {vbase} 82.3n {vbase-vshift+vstep} 85n {vbase-vshift+vstep} 85.1n {vbase})
 rsp       sp       ip       50
 rsn       sn       in       50
 

@@ -7,25 +7,39 @@
 * ----------------------------------------------------------------------------------------------------
 * Tail and input pair
 * ----------------------------------------------------------------------------------------------------
-xtail    tail   stb    vss    vss  sg13_lv_nmos w=8u      l=0.13u ng=4  as=2.12p ad=1.52p ps=14.12u pd=9.52u   $ strobe switch, 8u rather than 4u saves about 35 ps at slow_cold
-xin_p    dp     outp   tail   vss  sg13_lv_nmos w=16u     l=0.5u  ng=4  as=4.24p ad=3.04p ps=26.12u pd=17.52u  $ WL 8 um2 for 1.95 mV pair Vt sigma (3.9 mV*um per device); L 0.5 cuts dL mismatch to 0.4%
-xin_n    dn     outn   tail   vss  sg13_lv_nmos w=16u     l=0.5u  ng=4  as=4.24p ad=3.04p ps=26.12u pd=17.52u  $ WL 8 um2 for 1.95 mV pair Vt sigma (3.9 mV*um per device); L 0.5 cuts dL mismatch to 0.4%
+* The tail is deliberately weak. It keeps the pair near gm/ID 9 through the first phase, which sets the
+* gain that divides the latch mismatch, and it limits the common-mode kick on the AC-coupled inputs.
+xtail    tail   stb    vss    vss  sg13_lv_nmos w=1u      l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ 0.3 mA at typ and 0.17 mA at slow_cold as evaluation starts; 8u gave gm/ID 4 and a first-phase gain of 2
+xin_p    dp     outp   tail   vss  sg13_lv_nmos w=20u     l=1u    ng=4  as=5.3p  ad=3.8p  ps=32.12u pd=21.52u  $ WL 20 um2 for 1.23 mV pair Vt sigma; 7.6 uA/um, gm/ID 9 at L 1, typ table; W held at 20 for the MIM divider
+xin_n    dn     outn   tail   vss  sg13_lv_nmos w=20u     l=1u    ng=4  as=5.3p  ad=3.8p  ps=32.12u pd=21.52u  $ as xin_p
 
 * ----------------------------------------------------------------------------------------------------
 * Cross-coupled latch
 * ----------------------------------------------------------------------------------------------------
-xlat_np  lp     ln     dp     vss  sg13_lv_nmos w=4u      l=0.2u  ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u    $ most current near trip, 19.7 uA/um and fT 15 GHz at Vgs 0.5, L 0.2, typ table
-xlat_nn  ln     lp     dn     vss  sg13_lv_nmos w=4u      l=0.2u  ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u    $ most current near trip, 19.7 uA/um and fT 15 GHz at Vgs 0.5, L 0.2, typ table
-xlat_pp  lp     ln     vdd    vdd  sg13_lv_pmos w=2u      l=0.13u ng=2  as=0.68p ad=0.38p ps=5.36u pd=2.76u    $ fT 7.1 GHz at Vgs 0.5 and L 0.13 against 3.3 at L 0.2, typ table
-xlat_pn  ln     lp     vdd    vdd  sg13_lv_pmos w=2u      l=0.13u ng=2  as=0.68p ad=0.38p ps=5.36u pd=2.76u    $ fT 7.1 GHz at Vgs 0.5 and L 0.13 against 3.3 at L 0.2, typ table
+xlat_np  lp     ln     dp     vss  sg13_lv_nmos w=8u      l=0.3u  ng=4  as=2.12p ad=1.52p ps=14.12u pd=9.52u   $ WL 2.4 um2, 3.6 mV pair sigma over a first-phase gain of about 4; L 0.3 keeps fT near 10 GHz
+xlat_nn  ln     lp     dn     vss  sg13_lv_nmos w=8u      l=0.3u  ng=4  as=2.12p ad=1.52p ps=14.12u pd=9.52u   $ as xlat_np
+xlat_pp  lp     ln     vdd    vdd  sg13_lv_pmos w=4u      l=0.13u ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u    $ turns on last, so its 4.3 mV pair sigma counts about a fifteenth; fT 7.1 GHz at L 0.13, typ table
+xlat_pn  ln     lp     vdd    vdd  sg13_lv_pmos w=4u      l=0.13u ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u    $ as xlat_pp
 
 * ----------------------------------------------------------------------------------------------------
 * Precharge while stb is low
 * ----------------------------------------------------------------------------------------------------
 xpre_lp  lp     stb    vdd    vdd  sg13_lv_pmos w=1u      l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ small, resets lp and ln well within the precharge
-xpre_ln  ln     stb    vdd    vdd  sg13_lv_pmos w=1u      l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ small, resets lp and ln well within the precharge
-xpre_dp  dp     stb    vdd    vdd  sg13_lv_pmos w=1u      l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ small, resets dp and dn well within the precharge
-xpre_dn  dn     stb    vdd    vdd  sg13_lv_pmos w=1u      l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ small, resets dp and dn well within the precharge
+xpre_ln  ln     stb    vdd    vdd  sg13_lv_pmos w=1u      l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ as xpre_lp
+xpre_dp  dp     stb    vdd    vdd  sg13_lv_pmos w=1u      l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ as xpre_lp
+xpre_dn  dn     stb    vdd    vdd  sg13_lv_pmos w=1u      l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ as xpre_lp
+
+* ----------------------------------------------------------------------------------------------------
+* Bootstrap of dp and dn
+* ----------------------------------------------------------------------------------------------------
+* A delayed copy of the strobe lifts dp and dn as evaluation starts, so they fall further before the
+* latch NMOS conduct, which raises the first-phase gain (offset sigma 1.7 mV instead of 2.5 at typ).
+* dp and dn then peak about 0.5 V above vdd for 0.1 ns (1.85 V at fast_cold). Only the drain junctions
+* of xpre_dp and xpre_dn are forward biased by it, and no gate oxide sees more than 1 V.
+xboot_a  stbd   stb    vdd  vss  sg13g2_inv_1
+xboot_b  boot   stbd   vdd  vss  sg13g2_inv_2
+xcb_p    boot   dp     cap_cmim w=3.16u l=3.16u                                                              $ 15 fF against 20 fF of devices and wire on dp
+xcb_n    boot   dn     cap_cmim w=3.16u l=3.16u                                                              $ as xcb_p
 
 * ----------------------------------------------------------------------------------------------------
 * Set-reset latch
@@ -44,6 +58,8 @@ xreset   dout   setn   doutb  vdd  vss  sg13g2_nor2_1
 cw_outp   outp   vss  4f    $ estimated wire load
 cw_outn   outn   vss  4f    $ estimated wire load
 cw_stb    stb    vss  5f    $ estimated wire load
+cw_stbd   stbd   vss  1f    $ estimated wire load
+cw_boot   boot   vss  3f    $ estimated wire load
 cw_tail   tail   vss  2f    $ estimated wire load
 cw_dp     dp     vss  2f    $ estimated wire load
 cw_dn     dn     vss  2f    $ estimated wire load
