@@ -61,24 +61,24 @@ xdoutinv   dout_n   dout     vdd 0    sg13g2_inv_1
 set num_threads=1
 
 * template centre of rx_code, RF quiet
-tran 10p 28n 0 10p
+tran 20p 28n 0 20p
 let template = v(xchannel.tp) - v(xchannel.tn)
 meas tran lobe_time max_at template from=22n to=28n
 meas tran centre when template=0 fall=1 td=$&lobe_time
 set centre = "$&centre"
 set probe_first = "$&@n.xchannel.xcomp.xin_p.nsg13_lv_nmos[delvto]"
 
-* switching point, 40 mV wide, 9 halvings to 0.08 mV; loop state in variables, which outlive the plots.
+* switching point, 40 mV wide, 8 halvings to 0.16 mV; loop state in variables, which outlive the plots.
 * The first draw is kept as printed text of six digits, so a drift under 0.1 uV is rounding.
 set low = -0.02
 set high = 0.02
-repeat 9
+repeat 8
   let middle = ($low + $high) / 2
   set middle = "$&middle"
   alterparam amplitude = $middle
   alterparam pulse_time = $centre
   reset
-  tran 10p 28n 0 10p
+  tran 20p 28n 0 20p
   meas tran decision find v(dout) at=27.9n
   let drift = abs(@n.xchannel.xcomp.xin_p.nsg13_lv_nmos[delvto] - $probe_first)
   if drift > 1e-7

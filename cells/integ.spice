@@ -51,7 +51,7 @@ xpcb  ib  ia   vdd  vdd  sg13_lv_pmos  w=7.5u  l=0.2u   ng=2  as=2.55p  ad=1.425
 * ----------------------------------------------------------------------------------------------------
 * Coupling and reset
 * ----------------------------------------------------------------------------------------------------
-xcsa  ia    outn           cap_cmim      w=10u   l=10u                                                    $ 150 fF, 0.88 divider into 15 fF of comparator
+xcsa  ia    outn           cap_cmim      w=10u   l=10u                                                    $ 150 fF, 0.78 divider into the 43 fF of the comparator in the window
 xcsb  ib    outp           cap_cmim      w=10u   l=10u                                                    $ as xcsa
 xpra  outn  rstb vcmp vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1  as=0.34p  ad=0.34p   ps=2.68u   pd=2.68u   $ Ron 3 kohm at Vsg 0.85, small for low injection
 xprb  outp  rstb vcmp vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1  as=0.34p  ad=0.34p   ps=2.68u   pd=2.68u   $ as xpra

@@ -186,7 +186,7 @@ xha0n      a0      b0      vss     vss     sg13_lv_nmos w=3u     l=0.13u  ng=1  
 xha0p      a0      b0      vdd     vdd     sg13_lv_pmos w=6u     l=0.13u  ng=1  as=2.04p ad=2.04p ps=12.68u pd=12.68u       $ as xha0n
 xhb0n      b0      a0      vss     vss     sg13_lv_nmos w=3u     l=0.13u  ng=1  as=1.02p ad=1.02p ps=6.68u pd=6.68u         $ as xha0n
 xhb0p      b0      a0      vdd     vdd     sg13_lv_pmos w=6u     l=0.13u  ng=1  as=2.04p ad=2.04p ps=12.68u pd=12.68u       $ as xha0n
-xla0       vss     a0      vss     vss     sg13_lv_nmos w=24u    l=0.13u  ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u       $ gate load: a0 drives a 24u NMOS switch, b0 a 48u PMOS one
+xla0       vss     a0      vss     vss     sg13_lv_nmos w=62.4u  l=0.13u  ng=12 as=13.42p ad=11.86p ps=77.96u pd=66.96u      $ gate load: a0 turns the pull-downs on as late as b0 turns on the slower push-ups, so the common mode of tp and tn integrates to about zero at typ
 * wire loads, estimated
 cw_fa      fa      vss     2f
 cw_fb      fb      vss     2f

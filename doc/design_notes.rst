@@ -7,7 +7,8 @@ dolir design notes
 =====================
 
 Each note gives the symptom, its cause, the fix and the run that showed it. Runs under ``build/`` are
-design runs at one corner and are not kept. All figures here come from the schematic.
+design runs at one corner and are not kept. Figures come from the schematic unless a note says that
+they come from the extracted core.
 
 1. Template generator
 =====================
@@ -50,8 +51,43 @@ the steady state, and the offset bench measures the second bit. Runs: ``link`` a
 --------------------------------------------
 Symptom: the template bench stopped at slow_cold for codes 3 to 7 with "Transient op failed, timestep
 too small". Cause: several bank capacitors switched onto one node. Fix: the simulator option
-``rshunt=1e12`` in ``[spice]`` of ``signoff/dolir.toml`` (1 pA at 1 V to ground at every node).
-Run: ``template`` at slow_cold, code 3.
+``rshunt=1e12`` in ``[spice]`` of ``signoff/dolir.toml`` (1 pA at 1 V to ground at every node),
+later lowered to ``1e10`` (note 2.5). Run: ``template`` at slow_cold, code 3.
+
+1.6 Template amplitude followed the edge rate
+---------------------------------------------
+Symptom: tp - tn peaked at +232 and -129 mV at typ and at 127 to 138 mV at the slow corners, so G
+fell to 4.2 mS and ``noise_4g`` read 6.94 nV/rtHz at slow_hot. Cause: a CR differentiator driven by
+an inverter delivers a charge that follows the edge rate, and the pulse was only one inverter delay
+wide, so the NAND output did not reach the rail. Fix: the pulse former and drivers were replaced by
+two slots of limited current. In slot 1 current is pulled from the node coupled to tn and pushed into
+the one coupled to tp, and in slot 2 the reverse, so each lobe is one rise of tp against one fall of
+tn. Two complementary edge chains time the slots, each level taking its input from the other chain.
+The limits sit at vxt, so the current tracks the follower replica. Lobes within 1.3% of each other
+and 238 to 252 mV at the four corners on the schematic. Runs: ``template`` and ``mult_ac`` at the four
+corners.
+
+1.7 First template after power-up too small
+-------------------------------------------
+Symptom: the first pulse after the operating point was 211 mV instead of 250, and mult_ac and noise
+take their held template level from it. Cause: the switch nodes of the slot drivers crept to a rest
+level of 1.01 V by subthreshold conduction at the operating point, against 0.87 V in steady state.
+Fix: a bias of about 1 uA on each switch node (``xk*``). Run: ``template`` at typ, first edge.
+
+1.8 Common mode of the template set the offset
+-----------------------------------------------
+Symptom: on the extracted core the offset bench gave -18.6, -8.6 and -10.1 mV for the first three
+seeds at typ. With the mismatch of the core alone the first seed exceeded the 20 mV search range. The
+core bench with an ideal template gave a zero-input residue of 1.3 mV sigma over six seeds, and 3 to 8
+mV once a 50 mV common-mode pulse was added to that template. Cause: the pull-downs of the slot
+drivers turn on 15 to 20 ps before the push-ups, so (tp + tn)/2 dipped by 55 mV in each slot and vxt,
+through the return resistors, by 21 mV. The common mode moves all four followers, and the mismatch of
+the two sides' common-mode gain turns it into a differential charge. Fix: a gate load on a0 delays
+the pull-downs of slot 1, which brings the integral of the common mode to -2.6% of that of tp - tn at
+typ, but -28% at the slow corners and +42% at fast_cold, because the skew between the NMOS and PMOS
+paths does not scale with one load. The offset on the extracted core then read 3.9 mV sigma over six
+seeds at typ. Runs: ``core_bit`` with a common-mode pulse, seeds 1 to 6; ``offset`` at typ with six
+samples on the extracted core, before and after.
 
 2. Multiplier and integrator
 ============================
@@ -68,14 +104,65 @@ Symptom: the integrated difference decayed with a time constant of about 0.5 ns.
 and the loads put about 0.6 mS on each integration node. Fix: a cross-coupled PMOS pair across the
 nodes gives the differential mode a negative conductance of about 0.8 mS. At fast_cold the difference
 then grows slowly (time constant about +3 ns, a gain of 1.4 over the window), and az resets it every
-bit. Run: ``benches/core_bit.sp`` at the four corners. This pair is not in the reviewed plan, see the
-design review, section 3.
+bit. Run: ``benches/core_bit.sp`` at the four corners. The pair is finding 13 of the design review,
+and the own row ``window_growth`` bounds its gain.
 
 2.3 Under-damped auto-zero loop
 -------------------------------
 Symptom: ``az_step`` showed 6.5% overshoot with a 2u az switch. Cause: too much switch resistance for
 the memory and node capacitance (damping about 0.66). Fix: a 3u switch, which gives 0.9% at typ and
 1.6% at slow_cold. Run: ``benches/az_step.sp``.
+
+2.4 Frozen auto-zero sample dominated the per-bit noise
+------------------------------------------------------
+Symptom: ``bit_noise`` at typ gave 6.36 mV rms at the comparator pins against 14.8 mV of signal for an
+aligned 10 mV pulse (snr 2.3). Cause: a first-order az loop of time constant C/gm freezes a current
+variance of about S gm/(4 C) on the dynamic gates, and with gm 1.45 mS (0.2 ns) that is about three
+times the variance that the window itself integrates. A slower loop alone is barred, because the
+same gm has to absorb the side mismatch within a tolerable spread of rest levels and the
+``az_settling`` row allows about 1 ns. Fix: two loops. The coarse dynamic PMOS keeps its gm and its
+switch, now phase azc, which closes with az at tap3 and opens at the falling clock edge. A fine
+dynamic PMOS of 0.15 mS, switched by az, then corrects for about 10 ns what the coarse gates froze,
+noise and injection alike, and only its own small gm freezes noise at TRIG. Split at typ on the
+schematic: window 2.77 mV, frozen 1.29 mV; at slow_cold and 20 mV: 3.05 and 2.10 mV. Runs:
+``bit_noise`` with ``--split`` at typ and slow_cold.
+
+2.5 Operating point with the coarse gates floating
+--------------------------------------------------
+Symptom: the window-gain bench stopped at slow_cold with every node NaN and "Transient op failed".
+Cause: the operating point is the idle phase, in which azc is open, so the coarse gates hang on their
+memory capacitors and the matrix is ill-conditioned. Fix: ``rshunt=1e10`` (100 pA at 1 V on every
+node); the held gates lose under 10 uV over the 10 ns that the fine loop corrects anyway. Run:
+``window_gain`` at slow_cold.
+
+2.6 Auto-zero residue read against the wrong rest
+--------------------------------------------------
+Symptom: ``az_step`` on the extracted core read 767 to 1866% at every corner. Cause: the bench took
+the residue against the rest difference before az closed, which the fine loop leaves, while the coarse
+loop, closed again from 21.9 ns, settles to a rest difference of its own. Fix: the step's response is
+the difference from a run without the step. 0.015% at typ, extracted. Run: ``az_step`` at typ.
+
+2.7 Phase spines kicked the held gates apart
+--------------------------------------------
+Symptom: on the extracted core the node difference jumped by 29 mV on the coarse gates when az opened
+and drifted by 150 mV in the window. Cause: in the drawn core the az spine ran beside the memory spine
+of side a and the azb spine beside that of side b (1.35 and 1.25 fF), so the two edges kicked the
+held gates in opposite directions. Fix: every phase spine has a twin on the other side, outside the
+supply spines, az runs between the fa and fb tracks above the switches, and a vss track screens the
+memory tracks from the other phases. az now couples 2.04 and 2.05 fF to fa and fb. Run: ``az_step``
+at typ, extracted, with the memory nodes probed.
+
+2.8 Drawn core halved the signal
+--------------------------------
+Symptom: ``bit_noise`` at typ read 6.9 mV of signal on the extracted core against 13.8 mV on the
+schematic, and snr 3.46. Cause: the template spines ran from the bottom edge past the coupling MIM,
+which put 28 fF of wiring on tp and tn beside about 50 fF of follower gates, and coupled tp and tn to
+each other and to rfg by 3 to 6 fF; the template at the triode drains fell by a quarter. ia and ib
+carry 70 fF of wiring. The template bench also placed the pulse from a tgen loaded by a schematic
+multiplier. Fix: the template enters at the sides of the drawn core on the follower channel, with a
+vss track between tp and tn (22 fF each, no coupling to rfg), the template benches load tgen with the
+core itself, and the new template generator (note 1.6) drives the heavier load. Runs: ``bit_noise``
+and ``mult_ac`` at typ, extracted.
 
 3. Comparator
 =============
@@ -96,10 +183,31 @@ the falling clock edge, about 8 ns later. Run: ``benches/comp_decision.sp`` at s
 
 3.3 Offset above its budget
 ---------------------------
-Symptom: ten fixed seeds gave an offset sigma of about 3.9 mV at the comparator pins against 2.5 mV.
-Cause: the latch devices' mismatch, which the first phase divides by a gain of only about 2. Not fixed
-yet: the ``offset_sigma`` row holds the whole channel to its limit. Run: ``benches/comp_decision.sp``
-with seeds 1 to 10 at typ.
+Symptom: ten fixed seeds gave an offset sigma of 4.5 mV at the input of the series MIMs (3.8 mV at the
+pins) against 2.5 mV. Cause: the 8u tail drove the pair to gm/ID of about 4, dp and dn collapsed
+within 50 ps, and the first-phase gain that divides the latch mismatch was about 2. Fix: a 1u tail
+(gm/ID about 9), an input pair of 20 um2, latch NMOS of 8u x 0.3u, and a bootstrap that lifts dp and
+dn as evaluation starts, so they fall further before the latch conducts. Ten seeds now give 1.69 mV at
+typ and 1.41 mV at slow_hot (1.30 and 1.11 mV at the pins). dp and dn peak about 0.5 V above vdd for
+0.1 ns, which forward-biases only the drain junctions of the precharge PMOS. Run:
+``benches/comp_offset.sp`` with seeds 1 to 10 at typ and slow_hot.
+
+3.4 Decision time traded for offset
+-----------------------------------
+Symptom: the decision at 1 mV takes 1.80 ns at slow_cold and 1.83 ns at slow_hot against the 0.8 ns
+of note 3.2. Cause: the slow first phase that gives the offset its gain lasts 0.7 ns at slow_cold,
+and the larger latch then regenerates with a time constant of about 150 ps at 1.08 V. Twenty sizing
+variants kept the same trade. The budget is moved to 2 ns: dout is sampled at the falling clock edge,
+about 8 ns later, and all four corners decide correctly with the reset switches closing 0.45 ns after
+the strobe. Run: ``benches/comp_decision.sp`` at the four corners.
+
+3.5 Pair charge landed on the floating inputs
+---------------------------------------------
+Symptom: wider or longer input pairs did not lower the latch's share of the offset, and a 2 nm length
+shift of one input device moved the switching point by 0.58 mV. Cause: when the strobe turns the tail
+on, the gate charge of the pair lands on the AC-coupled inputs, which halves the signal within
+0.2 ns, and that charge scales with W. Fix: W held at 20u with L 1u, and the weak tail with the
+bootstrap. Run: waveform runs of the comparator at typ.
 
 4. Bias
 =======
@@ -125,3 +233,23 @@ edges. Fix: both thresholds at vdd/2. Run: a d_cosim test of the search alone.
 Symptom: the noise bench stopped with "timestep too small" at its first step. Cause: the 1 uF holds
 on the integration nodes. Fix: the holds are 1 pF during the short template run and 1 uF for
 ``.noise`` and ``.ac``. Run: ``benches/noise.sp`` at typ.
+
+5.3 Seeded noise sources slowed the per-bit run eightfold
+---------------------------------------------------------
+Symptom: the quiet run of ``bit_noise`` ran out of its 20 minutes. Cause: each trrandom source sets a
+breakpoint at every sample, and ngspice restarts its integration there. Fix: a file source that joins
+seeded samples linearly, written by ``dolir/bit_noise.py``; 16 s for 82 ns without noise and 22 s
+with it. pytest ``test_sampled_noise_gives_the_density_that_sized_it`` checks the sizing against
+S R / (4 C) on a parallel RC. Run: the signal run of ``bit_noise`` at typ.
+
+5.4 Integrated noise of ngspice is rms
+--------------------------------------
+Symptom: the comparator's input density read 144 nV/rtHz where its spectrum showed 2.5. Cause:
+``inoise_total`` is the rms over the band, not its square. Fix: it is divided by the square root of
+the bandwidth. Run: ``benches/comp_noise.sp`` at typ.
+
+5.5 A deck-level save emptied later analyses
+---------------------------------------------
+Symptom: the ``.noise`` and ``.ac`` runs after a transient lost their vectors. Cause: ``.save`` in the
+netlist applies to every analysis. Fix: ``save`` in the control section, then ``delete all`` after
+the transient. Run: ``benches/comp_noise.sp``.

@@ -27,7 +27,7 @@ NOISE_COLUMNS = ("nodea", "nodeb", "coarsea", "coarseb", "finea", "fineb", "rese
 SWITCHES = ("coarse", "fine", "reset")
 BAND = (100e6, 3e9)
 FIRST_BIT = 2
-QUIET_BITS = 32
+QUIET_BITS = 30
 
 
 # ----------------------------------------------------------------------------------------------------
