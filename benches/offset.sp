@@ -60,19 +60,26 @@ xdoutinv   dout_n   dout     vdd 0    sg13g2_inv_1
 .control
 set num_threads=1
 
-* template centre of rx_code, RF quiet
+* template centre of rx_code, RF quiet; this run is also the search's first trial, at zero amplitude
 tran 20p 28n 0 20p
 let template = v(xchannel.tp) - v(xchannel.tn)
 meas tran lobe_time max_at template from=22n to=28n
 meas tran centre when template=0 fall=1 td=$&lobe_time
+meas tran decision find v(dout) at=27.9n
 set centre = "$&centre"
 set probe_first = "$&@n.xchannel.xcomp.xin_p.nsg13_lv_nmos[delvto]"
 
-* switching point, 40 mV wide, 8 halvings to 0.16 mV; loop state in variables, which outlive the plots.
-* The first draw is kept as printed text of six digits, so a drift under 0.1 uV is rounding.
-set low = -0.02
-set high = 0.02
-repeat 8
+* switching point, 80 mV wide: the quiet run halves it, then 6 trials to 0.625 mV (0.18 mV rms of
+* rounding); loop state in variables, which outlive the plots. The first draw is kept as printed text
+* of six digits, so a drift under 0.1 uV is rounding.
+if decision > 0.6
+  set low = -0.04
+  set high = 0
+else
+  set low = 0
+  set high = 0.04
+end
+repeat 6
   let middle = ($low + $high) / 2
   set middle = "$&middle"
   alterparam amplitude = $middle
@@ -91,8 +98,8 @@ repeat 8
   end
 end
 let vos_mv = ($low + $high) / 2 * 1e3
-if abs(vos_mv) > 19.9
-  echo "Error: the switching point lies outside the searched 40 mV"
+if abs(vos_mv) > 39.6
+  echo "Error: the switching point lies outside the searched 80 mV"
 end
 echo "vos_mv = $&vos_mv"
 .endc

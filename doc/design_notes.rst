@@ -253,3 +253,24 @@ the bandwidth. Run: ``benches/comp_noise.sp`` at typ.
 Symptom: the ``.noise`` and ``.ac`` runs after a transient lost their vectors. Cause: ``.save`` in the
 netlist applies to every analysis. Fix: ``save`` in the control section, then ``delete all`` after
 the transient. Run: ``benches/comp_noise.sp``.
+
+5.6 Noise before the operating point stalled a crossing
+-------------------------------------------------------
+Symptom: the quiet run of ``bit_noise`` stopped at its first step with "timestep too small" at tt
+MOS with wcs passives, where the signal run had passed. Cause: the seeded sources had a value at
+time zero, so the operating point was solved with noise currents in the switches and the
+integration nodes. Fix: the sources are silent before 1 ns, ahead of the first clock edge. Run:
+``tools/crossings.py``, bit_noise at tt_passives_wcs.
+
+5.7 Sign-off over its time budget on the extracted core
+-------------------------------------------------------
+Symptom: the whole sign-off ran for 46 minutes against the 30 aimed at. Cause: the extracted core has
+172 devices against 35 in its schematic (every finger, and 36 dummies), and one 96-bit link run at a
+slow corner takes about 20 minutes of one core against 11 with the schematic core; 40 offset samples
+and 5 per-bit noise runs share the other cores. Tried: reltol 1e-3 ran the link 1.6 times faster,
+but moved the eye at slow_hot from 7.99 to 8.75 mV and three offset samples by 0.55 to 1.0 mV, too
+much against limits of 5 and 4 mV, so reltol stays 1e-4. Kept: the offset search takes its first
+halving from the quiet run that finds the template centre, and searches 80 mV in seven runs a
+sample instead of nine. Runs: ``link`` at slow_hot, ``offset`` at typ with 3 samples, both at the two
+tolerances.
+

@@ -23,6 +23,7 @@ from .waveform import read_table
 ROOT = spice.ROOT
 BOLTZMANN = 1.380649e-23
 NOISE_STEP = 20e-12
+NOISE_START = 1e-9  # s, before the first clock edge at 2 ns
 NOISE_COLUMNS = ("nodea", "nodeb", "coarsea", "coarseb", "finea", "fineb", "reseta", "resetb")
 SWITCHES = ("coarse", "fine", "reset")
 BAND = (100e6, 3e9)
@@ -56,12 +57,14 @@ def sample_sigma(density, step):
 def write_noise(path, stop, sigmas, seed, windows=None):
     """Table of the bench's file source: time, then one seeded Gaussian sequence per column.
 
+    The sources are silent before NOISE_START, so that the operating point is the quiet channel's.
+
     With `windows`, a list of (start, end) times, the node noise is kept only inside them and the
     switches are silent, which leaves the share of the window alone.
     """
     generator = np.random.default_rng(seed)
     time = np.arange(0, stop + NOISE_STEP, NOISE_STEP)
-    columns = [generator.standard_normal(len(time)) * sigmas.get(name, 0.0) for name in NOISE_COLUMNS]
+    columns = [generator.standard_normal(len(time)) * sigmas.get(name, 0.0) * (time >= NOISE_START) for name in NOISE_COLUMNS]
     if windows is not None:
         inside = np.zeros(len(time), bool)
         for start, end in windows:

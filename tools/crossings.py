@@ -9,6 +9,7 @@ window_gain, the comparator's decision and bit_noise at 20 mV.
 """
 import argparse
 import concurrent.futures
+import json
 import re
 import subprocess
 import sys
@@ -67,22 +68,29 @@ def job(corner, name):
         return {"error": str(error)}
 
 
+# column: bench, heading, cell text, bound (None where no row of the specification bounds it)
 COLUMNS = [
-    ("template", "peak, GHz, codes 0 and 7", lambda r: f"{r['template0']['peak_ghz']:.2f}, {r['template7']['peak_ghz']:.2f}"),
+    ("template", "peak, GHz, codes 0 and 7", lambda r: f"{r['template0']['peak_ghz']:.2f}, {r['template7']['peak_ghz']:.2f}",
+     lambda r: all(3.1 <= r[code]["peak_ghz"] <= 10.6 for code in ("template0", "template7"))),
     ("template", "template in window, ns early and late", lambda r: "{:.2f}, {:.2f}".format(
-        min(r[code]["early_ns"] for code in ("template0", "template7")), min(r[code]["late_ns"] for code in ("template0", "template7")))),
-    ("mult_ac", "G, mS", lambda r: f"{r['mult_ac']['g_ms']:.2f}"),
-    ("mult_ac", "bandwidth, GHz", lambda r: f"{r['mult_ac']['bw_ghz']:.1f}"),
-    ("az_step", "az residue, %", lambda r: f"{r['az_step']['residue_pct']:.3f}"),
-    ("window_gain", "window gain", lambda r: f"{r['window_gain']['window_gain']:.2f}"),
-    ("comp_decision", "decision at 1 mV, ns; correct of 4", lambda r: f"{r['comp_decision']['decision_ns']:.2f}; {r['comp_decision']['correct']:.0f}"),
-    ("bit_noise", "snr at 20 mV", lambda r: f"{r['bit_noise']['snr']:.2f}"),
+        min(r[code]["early_ns"] for code in ("template0", "template7")), min(r[code]["late_ns"] for code in ("template0", "template7"))),
+     lambda r: all(r[code]["early_ns"] > 0 and r[code]["late_ns"] > 0 for code in ("template0", "template7"))),
+    ("mult_ac", "G, mS", lambda r: f"{r['mult_ac']['g_ms']:.2f}", None),
+    ("mult_ac", "bandwidth, GHz", lambda r: f"{r['mult_ac']['bw_ghz']:.1f}", lambda r: r["mult_ac"]["bw_ghz"] >= 5),
+    ("az_step", "az residue, %", lambda r: f"{r['az_step']['residue_pct']:.3f}", lambda r: r["az_step"]["residue_pct"] <= 1),
+    ("window_gain", "window gain", lambda r: f"{r['window_gain']['window_gain']:.2f}", lambda r: r["window_gain"]["window_gain"] <= 2),
+    ("comp_decision", "decision at 1 mV, ns; correct of 4", lambda r: f"{r['comp_decision']['decision_ns']:.2f}; {r['comp_decision']['correct']:.0f}",
+     lambda r: r["comp_decision"]["decision_ns"] <= 2 and r["comp_decision"]["correct"] == 4),
+    ("bit_noise", "snr at 20 mV", lambda r: f"{r['bit_noise']['snr']:.2f}", lambda r: r["bit_noise"]["snr"] >= 3.7),
 ]
+BENCHES = ["template0", "template7", "mult_ac", "az_step", "window_gain", "comp_decision", "bit_noise"]
 
 
 def cell(results, corner, column):
+    """The figure, with 'miss' where it is outside its bound; 'no value' where a run gave none."""
     try:
-        return column[2](results[corner])
+        text = column[2](results[corner])
+        return text if column[3] is None or column[3](results[corner]) else f"{text} (miss)"
     except (KeyError, TypeError):
         return "no value"
 
@@ -96,7 +104,9 @@ def write_table(corners, results):
         "==================",
         "",
         "Each block's shortest bench was run once on the schematic, outside sign-off, at corners that cross",
-        "the specification's ranges (tools/crossings.toml). The table gives the figures of those runs.",
+        "the specification's ranges (tools/crossings.toml). The table gives the figures of those runs; a",
+        "figure outside the bound of its row (template_peak, mult_bw, az_settling, window_growth, the",
+        "comparator's 2 ns decision budget, snr at 20 mV) is marked miss.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -116,16 +126,24 @@ def write_table(corners, results):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
+    parser.add_argument("--only", nargs="*", metavar="CORNER:BENCH", help="run these again and keep the other results")
     args = parser.parse_args()
     corners = tomllib.loads((ROOT / "tools/crossings.toml").read_text())["corner"]
-    benches = ["template0", "template7", "mult_ac", "az_step", "window_gain", "comp_decision", "bit_noise"]
+    store = FOLDER / "results.json"
     results = {corner["name"]: {} for corner in corners}
+    if args.only:
+        results.update(json.loads(store.read_text()))
+        wanted = [tuple(item.split(":")) for item in args.only]
+    else:
+        wanted = [(corner["name"], bench) for corner in corners for bench in BENCHES]
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        futures = {pool.submit(job, corner["name"], bench): (corner["name"], bench) for corner in corners for bench in benches}
+        futures = {pool.submit(job, corner, bench): (corner, bench) for corner, bench in wanted}
         for future in concurrent.futures.as_completed(futures):
             corner, bench = futures[future]
             results[corner][bench] = future.result()
             print(f"{corner} {bench}: {results[corner][bench]}", flush=True)
+            FOLDER.mkdir(parents=True, exist_ok=True)
+            store.write_text(json.dumps(results, indent=1))
     write_table(corners, results)
     print(f"crossings.py: {TABLE}")
     return 0
