@@ -123,9 +123,52 @@ same gm has to absorb the side mismatch within a tolerable spread of rest levels
 ``az_settling`` row allows about 1 ns. Fix: two loops. The coarse dynamic PMOS keeps its gm and its
 switch, now phase azc, which closes with az at tap3 and opens at the falling clock edge. A fine
 dynamic PMOS of 0.15 mS, switched by az, then corrects for about 10 ns what the coarse gates froze,
-noise and injection alike, and only its own small gm freezes noise at TRIG. Split at typ on the
-schematic: window 2.77 mV, frozen 1.29 mV; at slow_cold and 20 mV: 3.05 and 2.10 mV. Runs:
-``bit_noise`` with ``--split`` at typ and slow_cold.
+noise and injection alike, and only its own small gm freezes noise at TRIG. Runs: ``bit_noise`` with
+``--split``, a design run on the schematic that repeats the quiet bits with node noise inside the
+window alone; the frozen share is the rest of the spread in RSS, and the comparator's input noise
+comes from ``.noise`` on the comparator. At 20 mV with the current template generator and comparator:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - window, mV rms
+     - frozen, mV rms
+     - comparator, mV rms
+     - sigma at the pins, mV
+     - signal, mV
+     - snr
+   * - typ
+     - 1.91
+     - 1.44
+     - 0.15
+     - 2.40
+     - 27.7
+     - 11.5
+   * - slow_cold
+     - 1.98
+     - 1.60
+     - 0.13
+     - 2.55
+     - 18.5
+     - 7.28
+   * - slow_hot
+     - 1.98
+     - 1.45
+     - 0.16
+     - 2.46
+     - 13.5
+     - 5.51
+   * - fast_cold
+     - 1.81
+     - 1.11
+     - 0.15
+     - 2.13
+     - 35.3
+     - 16.6
+
+On the extracted core the signal is smaller (16.9, 13.2, 9.84 and 20.0 mV) and sigma 1.34 to
+1.82 mV, for an snr of 10.4, 7.27, 5.40 and 14.9 (whole sign-off run); 5.21 at typ and 10 mV.
 
 2.5 Operating point with the coarse gates floating
 --------------------------------------------------
@@ -208,6 +251,17 @@ shift of one input device moved the switching point by 0.58 mV. Cause: when the 
 on, the gate charge of the pair lands on the AC-coupled inputs, which halves the signal within
 0.2 ns, and that charge scales with W. Fix: W held at 20u with L 1u, and the weak tail with the
 bootstrap. Run: waveform runs of the comparator at typ.
+
+3.6 Offset at slow_hot above its own row
+----------------------------------------
+Symptom: 6.01 mV sigma over 10 samples at slow_hot against 4, with 3.39 mV over 30 at typ, on the
+extracted core. Cause: the spread at the comparator pins is about 2.9 mV at both corners, but the
+gain from the RF port to the pins is 0.49 at slow_hot against 0.85 at typ (signal of ``bit_noise``),
+because the integration nodes leak more there (window gain 0.37). With the same 10 draws the figure
+is 3.99 mV with the comparator's mismatch switched off (mm_ok = 0 in a copy of comp.spice) and
+4.50 mV with that of tgen and bias off, so the comparator and the template drive share the rest.
+Not fixed; open in ``signoff/pending``. Runs: ``offset`` at slow_hot with 10 samples, whole and with
+each share off.
 
 4. Bias
 =======

@@ -144,7 +144,7 @@ stated.
        (design note 2.4). Frozen share at typ 1.29 mV against 2.77 mV for the window, on the
        schematic.
      - bench ``bit_noise`` at every corner; own rows ``snr_10mv`` (typ) and ``snr_20mv`` (every
-       corner), at least 3.7.
+       corner), at least 3.7: 5.21 at 10 mV, 5.40 to 14.9 at 20 mV, extracted core.
    * - 12
      - Offset at the slow corners: the comparator's 3.9 mV at its pins becomes about 9 mV at the port
        at slow_hot, and az injection mismatch adds about 5 mV.
@@ -153,12 +153,14 @@ stated.
        coarse switch's injection is corrected by the fine loop, and the fine switch's is under 0.1 mV
        at the node. The common mode of the template, found while closing this row, is the larger term
        (design note 1.8).
-     - ``offset_sigma`` (30 samples, typ); own row ``offset_sigma_slow_hot`` (10 samples).
+     - ``offset_sigma`` (30 samples, typ): 3.39 mV, met; own row ``offset_sigma_slow_hot`` (10
+       samples): 6.01 mV, not met and listed in ``signoff/pending`` (design note 3.6).
    * - 13
      - The cross-coupled pair regenerates at fast_cold, and nothing bounds it.
      - moderate
      - Kept with an own row on the gain of a differential node step from the opening of rst to the
-       strobe, az open: 1.13 at fast_cold, 0.89 at typ, 0.66 and 0.47 at the slow corners.
+       strobe, az open: 1.09 at fast_cold, 0.76 at typ, 0.48 and 0.37 at the slow corners, extracted
+       core.
      - bench ``window_gain``; own row ``window_growth`` (at most 2, every corner).
    * - 14
      - The template sets G at the slow corners, and its lobes are unequal: +232 and -129 mV at typ,
@@ -167,8 +169,8 @@ stated.
      - Template generator of current-limited slots with limits that track the follower replica
        (design note 1.6): lobes within 3% of each other and 219 to 235 mV at the four corners with the
        drawn core as load.
-     - ``noise_4g`` and ``mult_bw`` at every corner; ``mult_ac`` prints ``g_ms``; ``template_peak`` at
-       every code and corner.
+     - ``noise_4g`` and ``mult_bw`` at every corner: 3.34 to 4.32 nV/rtHz and G 6.76 to 8.36 mS on
+       the extracted core; ``template_peak`` at every code and corner.
 
 4. Changes since the review
 ===========================

@@ -68,20 +68,39 @@ def job(corner, name):
         return {"error": str(error)}
 
 
-# column: bench, heading, cell text, bound (None where no row of the specification bounds it)
+def rows():
+    """Bounds of the specification's rows and the project's own, by name: (min, max)."""
+    found = {}
+    for name in ("signoff/dolir.limits.toml", "signoff/dolir.toml"):
+        for row in tomllib.loads((ROOT / name).read_text()).get("spec", []):
+            found[row["name"]] = (row.get("min", float("-inf")), row.get("max", float("inf")))
+    return found
+
+
+ROWS = rows()
+DECISION_BUDGET_NS = 2  # the comparator's share of the bit period in the timing budget
+
+
+def within(row, value):
+    low, high = ROWS[row]
+    return low <= value <= high
+
+
+# column: bench, heading, cell text, bound (None where no row bounds it)
 COLUMNS = [
     ("template", "peak, GHz, codes 0 and 7", lambda r: f"{r['template0']['peak_ghz']:.2f}, {r['template7']['peak_ghz']:.2f}",
-     lambda r: all(3.1 <= r[code]["peak_ghz"] <= 10.6 for code in ("template0", "template7"))),
+     lambda r: all(within("template_peak", r[code]["peak_ghz"]) for code in ("template0", "template7"))),
     ("template", "template in window, ns early and late", lambda r: "{:.2f}, {:.2f}".format(
         min(r[code]["early_ns"] for code in ("template0", "template7")), min(r[code]["late_ns"] for code in ("template0", "template7"))),
      lambda r: all(r[code]["early_ns"] > 0 and r[code]["late_ns"] > 0 for code in ("template0", "template7"))),
     ("mult_ac", "G, mS", lambda r: f"{r['mult_ac']['g_ms']:.2f}", None),
-    ("mult_ac", "bandwidth, GHz", lambda r: f"{r['mult_ac']['bw_ghz']:.1f}", lambda r: r["mult_ac"]["bw_ghz"] >= 5),
-    ("az_step", "az residue, %", lambda r: f"{r['az_step']['residue_pct']:.3f}", lambda r: r["az_step"]["residue_pct"] <= 1),
-    ("window_gain", "window gain", lambda r: f"{r['window_gain']['window_gain']:.2f}", lambda r: r["window_gain"]["window_gain"] <= 2),
+    ("mult_ac", "bandwidth, GHz", lambda r: f"{r['mult_ac']['bw_ghz']:.1f}", lambda r: within("mult_bw", r["mult_ac"]["bw_ghz"])),
+    ("az_step", "az residue, %", lambda r: f"{r['az_step']['residue_pct']:.3f}", lambda r: within("az_settling", r["az_step"]["residue_pct"])),
+    ("window_gain", "window gain", lambda r: f"{r['window_gain']['window_gain']:.2f}",
+     lambda r: within("window_growth", r["window_gain"]["window_gain"])),
     ("comp_decision", "decision at 1 mV, ns; correct of 4", lambda r: f"{r['comp_decision']['decision_ns']:.2f}; {r['comp_decision']['correct']:.0f}",
-     lambda r: r["comp_decision"]["decision_ns"] <= 2 and r["comp_decision"]["correct"] == 4),
-    ("bit_noise", "snr at 20 mV", lambda r: f"{r['bit_noise']['snr']:.2f}", lambda r: r["bit_noise"]["snr"] >= 3.7),
+     lambda r: r["comp_decision"]["decision_ns"] <= DECISION_BUDGET_NS and r["comp_decision"]["correct"] == 4),
+    ("bit_noise", "snr at 20 mV", lambda r: f"{r['bit_noise']['snr']:.2f}", lambda r: within("snr_20mv", r["bit_noise"]["snr"])),
 ]
 BENCHES = ["template0", "template7", "mult_ac", "az_step", "window_gain", "comp_decision", "bit_noise"]
 

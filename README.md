@@ -12,44 +12,69 @@ over a 32-bit preamble and keeps the code of the highest correlation.
 
 ```
  rf ─[50R, Cc]─► mult ─ia,ib─► integ ──────────── outp,outn ─► comp ─dout─► acq_search (SV, d_cosim)
-                  ▲  ▲          ▲ az      ▲ rst                  ▲ stb             │
+                  ▲  ▲          ▲ az,azc  ▲ rst                  ▲ stb             │
            tp,tn  │  │ vyr      └──── phases ────────────────────┘                 │ code[2:0]
  clk ─► tgen ─────┘  │                 ▲ taps, clk                                 │
          ▲ └─ taps ──┼─────────────────┘                                           │
          └─ code ────┼─────────────────────────────────────────────────────────────┘
  iref ─► bias ─ vxt, vyr, vbp, vcmp ─► mult, integ, tgen
+                     └── core: mult and integ, drawn as one cell (layout/core.py)
 ```
 
 ## 2. Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire
-loads, no extracted layout yet), from the whole run `signoff run signoff/dolir.toml` of this version.
-The corners are those of `signoff/dolir.limits.toml`. Rows that the specification judges on the
-extracted core (bits at 20 mV, bandwidth, noise) are shown on the schematic until the core is drawn.
+The table gives every row of `signoff/dolir.toml` at every corner of `signoff/dolir.limits.toml`,
+from one whole run, `signoff run signoff/dolir.toml`, of this design. The core (mult and integ) is
+simulated from its extracted layout (capacitance only) in every channel bench; bias, tgen, phases and
+comp are simulated from their schematics with junction areas and estimated wire loads. The bandwidth
+row of the core alone comes from `signoff run signoff/core.toml`. Noise and snr are estimates from
+`.noise`, since ngspice's devices are silent in transient.
 
-| Row | Limit | typ | slow_cold | slow_hot | fast_cold | Status |
-|---|---|---|---|---|---|---|
-| bits correct of 64, 10 mV (link) | 64 | 64 | | | | met |
-| bits correct of 64, 20 mV (link) | 64 | 64 | 64 | 64 | 64 | met on the schematic |
-| supply power, mW (link, 10 mV) | at most 5 | 4.13 | | | | met |
-| multiplier bandwidth, GHz (mult_ac) | at least 5 | 35.3 | 38.4 | 32.5 | 39.2 | met on the schematic |
-| input-referred noise at 4 GHz, nV/rtHz (noise, .noise estimate) | at most 5 | 3.87 | 6.08 | 6.94 | 2.85 | not met at the slow corners |
-| correlation offset sigma, mV (offset, 30 samples) | at most 4 | 4.87 | | | | not met |
-| auto-zero residue after 5 ns, % (az_step) | at most 1 | 0.007 | 0.038 | 0.042 | 0.0002 | met |
-| template spectral peak, GHz, codes 0 to 7 (template) | 3.1 to 10.6 | 5.20 | 3.97 | 3.91 | 6.41 | met |
-| kept code error, 20 mV (link, own row) | at most 1 | 1 | 0 | 0 | 1 | met |
-| eye at the strobe, 20 mV, mV (link, own row) | at least 5 | 23.6 | 15.5 | 8.7 | 25.3 | met |
-| model agreement, bit-error rates, logic bench, reset test, flow | | | | | | not built yet |
+| Row | Limit | typ | slow_cold | slow_hot | fast_cold | Source | Status |
+|---|---|---|---|---|---|---|---|
+| bits correct of 64, 10 mV (link) | 64 | 64 | | | | extracted core | met |
+| bits correct of 64, 20 mV (link) | 64 | 64 | 64 | 64 | 64 | extracted core | met |
+| supply power, mW (link, 10 mV) | at most 5 | 4.29 | | | | extracted core | met |
+| multiplier bandwidth, GHz (mult_ac) | at least 5 | 25.6 | 26.9 | 23.6 | 27.7 | extracted core | met |
+| input-referred noise at 4 GHz, nV/rtHz (noise, .noise) | at most 5 | 3.85 | 3.34 | 4.32 | 3.47 | extracted core | met |
+| correlation offset sigma, mV (offset, 30 samples) | at most 4 | 3.39 | | | | extracted core | met |
+| auto-zero residue after 5 ns, % (az_step) | at most 1 | 0.015 | 0.048 | 0.062 | 0.0012 | extracted core | met |
+| template spectral peak, GHz, codes 0 to 7 (template) | 3.1 to 10.6 | 5.54 | 3.91 to 3.92 | 3.89 | 7.34 to 7.35 | schematic tgen, extracted core as load | met |
+| core bandwidth, GHz (core_ac, core alone) | at least 5 | 25.6 | 26.9 | 23.6 | 27.7 | extracted core | met |
+| kept code error, 20 mV (link, own row) | at most 1 | 1 | 0 | 0 | 1 | extracted core | met |
+| eye at the strobe, 20 mV, mV (link, own row) | at least 5 | 18.1 | 13.4 | 7.99 | 20.9 | extracted core | met |
+| per-bit snr, 10 mV (bit_noise, own row, .noise estimate) | at least 3.7 | 5.21 | | | | extracted core | met |
+| per-bit snr, 20 mV (bit_noise, own row, .noise estimate) | at least 3.7 | 10.4 | 7.27 | 5.40 | 14.9 | extracted core | met |
+| window growth (window_gain, own row) | at most 2 | 0.76 | 0.48 | 0.37 | 1.09 | extracted core | met |
+| offset sigma at slow_hot, mV (offset, 10 samples, own row) | at most 4 | | | 6.01 | | extracted core | not met |
+| search cases at the bank ends and kept code (acq_cases, own rows) | 0 | 0 | | | | logic in Icarus | met |
+| model agreement, bit-error rates, logic bench, reset test, flow | | | | | | | not built yet |
 
-Further figures of the same run, which carry no limit, are given below.
+Further figures of the same run, which carry no limit:
 
 | Figure | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| G at the template peak, mS (mult_ac) | 7.46 | 4.52 | 4.20 | 10.04 |
-| template peak tp - tn, mV (mult_ac) | 232 | 127 | 138 | 320 |
-| delay step of the running channel, ps (link placement) | 15.7 | 29.5 | 26.0 | 11.5 |
-| eye at 10 mV, mV (link) | 11.1 | | | |
-| CPU time of one link run, s | 673 to 678 | 699 | 671 | 678 |
+| G at the template peak, mS (mult_ac) | 7.51 | 8.23 | 6.76 | 8.36 |
+| template lobes tp - tn, mV (mult_ac) | +238, -236 | +242, -257 | +231, -244 | +244, -233 |
+| template generator power, uW (template, code 0 to 7) | 201 to 204 | 155 to 157 | 156 to 158 | 259 to 262 |
+| per-bit noise sigma at the comparator pins, mV (bit_noise, 20 mV) | 1.62 | 1.81 | 1.82 | 1.34 |
+| signal at the comparator pins, 20 mV aligned, mV (bit_noise) | 16.9 | 13.2 | 9.84 | 20.0 |
+| delay step of the running channel, ps (link placement) | 16.0 | 29.5 | 26.0 | 11.5 |
+| eye at 10 mV, mV (link) | 8.83 | | | |
+| CPU time of one link run, s | 1275 to 1281 | 1264 | 1219 | 1313 |
+
+The whole run took WALL minutes on 8 cores (the spec check 32 minutes of it); the link's five runs
+on the extracted core take about 21 minutes of one core each.
+
+The drawn core, mult and integ as one cell, measures 60.56 by 191.75 um (11,612 um2 by
+signoff's figure `core.area_um2`). doc/core_layout.png is drawn from `make layout` by
+`layout/plot.py`.
+
+![drawn core](doc/core_layout.png)
+
+Each block's shortest bench was also run once on the schematic at corners that cross the
+specification's ranges (1.32 V at ss and 0 C, 1.08 V at ff and 70 C, passives against transistors):
+doc/crossings.rst, written by `tools/crossings.py`. No figure there is outside its bound.
 
 The one-bit waveforms at typ with a 10 mV aligned pulse (doc/bit_typ.png) come from the design run
 `benches/bit_wave.sp` on the schematic, drawn by `tools/plot_bit.py`.
@@ -62,13 +87,13 @@ The open rows and the parts not built yet are listed, with their figures and rea
 ## 3. Set-up and use
 
 Two commands do all the set-up on a fresh machine of this kind (the PDK under `$PDK_ROOT`, ngspice
-with d_cosim, Icarus Verilog and signoff installed) and install the Python packages that the project
+with d_cosim, Icarus Verilog, KLayout and signoff installed) and install the Python packages that the project
 imports.
 
 | Command | What it does |
 |---|---|
-| `make link` | runs the whole channel at typ with a 10 mV input and prints the sent and decided bits and the link figures (`CORNER=slow_hot RF_MV=20 make link` for another case) |
-| `make check` | runs the pytest cases, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`; `.ci/run` calls it |
+| `make link` | runs the whole channel at typ with a 10 mV input, on the schematic, and prints the sent and decided bits and the link figures (`CORNER=slow_hot RF_MV=20 make link` for another case) |
+| `make check` | runs the pytest cases, draws the core (`make layout`), then runs `signoff run` on every configuration in `signoff/` (core.toml, then dolir.toml), and prints `signoff/pending`; `.ci/run` calls it |
 
 The project needs `signoff`, the sign-off command installed on this machine. It runs every bench of
 `signoff/dolir.toml` at the corners of `signoff/dolir.limits.toml` and holds each figure to its limit.
@@ -84,8 +109,9 @@ of the specification that is not built yet.
 | `rtl/` | acq_search.sv and its d_cosim wrapper |
 | `benches/` | ngspice decks of the sign-off rows and design runs |
 | `dolir/` | measurement package (spectral peak, noise referral, bits and eye, correlation) and the link bench |
-| `tools/` | kit tables, design runs at a corner, the one-bit plot |
+| `layout/` | core.py, the KLayout script that draws the core from the kit's PCells (`make layout` writes build/layout/core.gds), and plot.py for its picture |
+| `tools/` | kit tables, design runs at a corner (sim.py), the crossings (crossings.py with crossings.toml), the one-bit plot |
 | `tables/` | gm/ID and inverter-delay tables from kit sweeps, written by tools/kit_tables.py |
 | `tests/` | pytest cases; cases/ holds the inputs that the project writes, faults/ the planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table, design notes and plots |
+| `doc/` | design review table, design notes, the crossing table and plots |
