@@ -63,7 +63,7 @@ Further figures of the same run, which carry no limit:
 | eye at 10 mV, mV (link) | 8.83 | | | |
 | CPU time of one link run, s | 1275 to 1281 | 1264 | 1219 | 1313 |
 
-The whole run took WALL minutes on 8 cores (the spec check 32 minutes of it); the link's five runs
+The whole run of `signoff/dolir.toml` took 35 minutes on 8 cores (32 of them in its spec check); the link's five runs
 on the extracted core take about 21 minutes of one core each.
 
 The drawn core, mult and integ as one cell, measures 60.56 by 191.75 um (11,612 um2 by
