@@ -23,12 +23,12 @@ from .waveform import read_table
 ROOT = spice.ROOT
 BOLTZMANN = 1.380649e-23
 NOISE_STEP = 20e-12
-NOISE_START = 1e-9  # s, before the first clock edge at 2 ns
 NOISE_COLUMNS = ("nodea", "nodeb", "coarsea", "coarseb", "finea", "fineb", "reseta", "resetb")
 SWITCHES = ("coarse", "fine", "reset")
 BAND = (100e6, 3e9)
 FIRST_BIT = 2
 QUIET_BITS = 30
+NOISE_START = link.CLOCK_DELAY / 2  # s, the sources start ahead of the first clock edge
 
 
 # ----------------------------------------------------------------------------------------------------

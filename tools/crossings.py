@@ -82,6 +82,8 @@ DECISION_BUDGET_NS = 2  # the comparator's share of the bit period in the timing
 
 
 def within(row, value):
+    if row not in ROWS:
+        raise RuntimeError(f"crossings.py: no row {row} in signoff/")
     low, high = ROWS[row]
     return low <= value <= high
 
@@ -125,7 +127,7 @@ def write_table(corners, results):
         "Each block's shortest bench was run once on the schematic, outside sign-off, at corners that cross",
         "the specification's ranges (tools/crossings.toml). The table gives the figures of those runs; a",
         "figure outside the bound of its row (template_peak, mult_bw, az_settling, window_growth, the",
-        "comparator's 2 ns decision budget, snr at 20 mV) is marked miss.",
+        f"comparator's {DECISION_BUDGET_NS} ns decision budget, snr at 20 mV) is marked miss.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
