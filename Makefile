@@ -6,7 +6,7 @@ PYTHON ?= python3
 CORNER ?= typ
 RF_MV  ?= 10
 
-.PHONY: all setup rtl tables link test layout signoff check clean
+.PHONY: all setup rtl tables link test layout signoff check clean model ber flow model-params
 
 all: rtl
 
@@ -20,6 +20,30 @@ build/rtl/acq_cosim: rtl/acq_cosim.sv rtl/acq_search.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
+# real-number model of the channel with the search, under Verilator
+MODEL_SOURCES = model/dolir_model.vlt model/dolir_model.sv model/tgen_model.sv model/mult_model.sv \
+                model/integ_model.sv model/comp_model.sv rtl/acq_search.sv
+
+model: build/model/Vdolir_model
+
+build/model/Vdolir_model: $(MODEL_SOURCES)
+	rm -rf build/model/obj && mkdir -p build/model
+	verilator --binary --timing --no-sched-zero-delay -O2 -CFLAGS -O2 --build-jobs 2 --top-module dolir_model \
+	    -Mdir build/model/obj -o Vdolir_model $(MODEL_SOURCES) > build/model/verilator.log 2>&1 || (cat build/model/verilator.log; exit 1)
+	cp build/model/obj/Vdolir_model $@.new && mv -f $@.new $@
+
+# parameter files of the model's test cases, from the model bench and bit_noise on the schematic
+model-params: setup rtl model
+	$(PYTHON) tools/model_params.py
+
+# model bit-error rates against Eb/N0 over AWGN and LOS channels, at typ
+ber: setup model
+	$(PYTHON) -m dolir.model_ber --dir build/ber --sweep build/ber/ber.csv
+
+# acquisition search through the ORFS flow, with routed timing at slow and fast
+flow:
+	bash tools/logic_flow.sh
+
 # kit tables, rewritten from kit sweeps
 tables:
 	$(PYTHON) tools/kit_tables.py
@@ -29,14 +53,14 @@ link: setup rtl
 	$(PYTHON) -m dolir.link --corner $(CORNER) --rf-mv $(RF_MV)
 
 # measurement cases and the sign-off of every configuration
-test: setup rtl
+test: setup rtl model
 	$(PYTHON) -m pytest -q tests
 
 # drawn core, redrawn on every call since the PCells come from the PDK
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
-signoff: setup rtl layout
+signoff: setup rtl model layout
 	bash tools/signoff_all.sh
 
 check: test signoff

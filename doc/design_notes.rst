@@ -260,8 +260,11 @@ gain from the RF port to the pins is 0.49 at slow_hot against 0.85 at typ (signa
 because the integration nodes leak more there (window gain 0.37). With the same 10 draws the figure
 is 3.99 mV with the comparator's mismatch switched off (mm_ok = 0 in a copy of comp.spice) and
 4.50 mV with that of tgen and bias off, so the comparator and the template drive share the rest.
-Not fixed; open in ``signoff/pending``. Runs: ``offset`` at slow_hot with 10 samples, whole and with
-each share off.
+Tried: a comparator with its input pair (40u by 1u) and latch NMOS (16u) twice as large read
+6.41 mV against 5.63 mV with the present comparator over the same 10 seeds on the schematic, because
+its larger input capacitance lowers the coupling divider, so it was not kept. Not fixed; open in
+``signoff/pending``. Runs: ``offset`` at slow_hot with 10 samples, whole and with each share off;
+``tools/sim.py benches/offset.sp --corner slow_hot --seed 1..10`` on both comparators.
 
 4. Bias
 =======
@@ -326,5 +329,28 @@ but moved the eye at slow_hot from 7.99 to 8.75 mV and three offset samples by 0
 much against limits of 5 and 4 mV, so reltol stays 1e-4. Kept: the offset search takes its first
 halving from the quiet run that finds the template centre, and searches 80 mV in seven runs a
 sample instead of nine. Runs: ``link`` at slow_hot, ``offset`` at typ with 3 samples, both at the two
-tolerances.
+tolerances. Later, the link's maximum step was raised from 20 to 50 ps: the run at typ and 20 mV on
+the schematic decided the same 96 bits, kept the same code and moved the eye from 28.685 to 28.693 mV,
+in 766 s of CPU against 866 s. Runs: ``dolir.link`` at typ, 20 mV, both steps.
+
+5.8 Model template taken outside the channel
+--------------------------------------------
+Symptom: the first model bench agreed with the transistors within 6.3 % at typ but missed by 21.7 %
+at slow_cold, on the bits placed one delay step late (2.39 mV on transistors against 2.91 mV in the
+model). Cause: the template came from the multiplier run, where the integration nodes are held. In
+the channel those nodes swing in the window and reach tp and tn through the followers' gate-drain
+capacitance, which moved the drain difference by up to 6 mV of its 108 mV near the template centre.
+Fix: the model takes its template from a quiet bit of the channel run with injected charge, and the
+multiplier run gives only the delay of the received pulse. Worst errors, extracted core: 2.9, 6.6,
+2.9 and 3.8 % at typ, slow_cold, slow_hot and fast_cold. Runs: ``signoff sim signoff/dolir.toml model``
+at each corner, before and after.
+
+5.9 Search missed setup at the slow corner
+------------------------------------------
+Symptom: the routed search had a setup slack of -0.135 ns at the slow corner with the 5 % derate,
+on every bit of ``code``. Cause: at the last preamble bit, dout ran through the last code's score
+and the whole choice of the kept code, about 27 gates, within the 5 ns that dout leaves before the
+falling edge. Fix: the choice is made a bit ahead for both values of the last bit, from registers
+only, and dout selects one of the two. Slack then 3.37 ns at the slow corner and hold 0.19 ns at the
+fast one. Run: ``tools/logic_flow.sh``.
 

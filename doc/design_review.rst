@@ -75,25 +75,29 @@ of ``signoff/dolir.toml`` unless it is called a design run.
      - moderate
      - Node capacitance counts the devices and the coupling divider. The offset is referred through
        a gain of 1.2.
-     - own row ``eye_20mv`` on the link at every corner.
+     - own row ``eye_20mv`` on the link at every corner; ``model_agreement`` (the model's
+       correlation per bit against the transistors at every corner).
    * - 8
      - With an even run of top scores the lower middle code is kept, which is the worse one when the
        pulse lies a third of a step early.
      - moderate
      - The corners place the pulse on both sides of a code (rx_shift of plus and minus 1/3). A
        decision carries only a sign, so the kept code is within one step of the best.
-     - own row ``code_error_20mv`` on the link at every corner; pytest ``test_acq_search.py``.
+     - own row ``code_error_20mv`` on the link at every corner; pytest ``test_acq_search.py``;
+       ``logic_bench`` row (``tools/logic_tb.py`` sweeps the placement in sixths of a step at 10 and
+       20 mV on the model).
    * - 9
      - A swapped template passes every bits row, because the search finds a side lobe.
      - moderate
      - The link prints ``code_error`` and ``eye_mv``, with own rows on them. A planted tp/tn swap
        aimed at the model agreement row comes with the model.
-     - own rows ``code_error_20mv`` and ``eye_20mv``; the planted swap is listed in
-       ``signoff/pending`` until the model exists.
+     - own rows ``code_error_20mv`` and ``eye_20mv``; the planted fault ``template_outputs_swapped``
+       (tgen's outputs crossed in the channel) is caught by ``model_agreement``.
    * - 10
      - The link run has no bound on its CPU time.
      - moderate
-     - The link sets a maximum step of 20 ps. Circuit faults aim at short benches.
+     - The link sets a maximum step of 50 ps (design note 5.7). Circuit faults aim at short benches:
+       the template bench and the model bench.
      - the link prints its CPU time per run.
 
 2. Second reading
@@ -198,3 +202,8 @@ review of its own, so it is listed in ``signoff/pending``.
    * - Two-step auto-zero with the phase azc, closed from tap3 to the falling clock edge
      - Finding 11: the frozen az sample dominated the per-bit noise.
      - ``az_settling`` and ``bit_noise`` at every corner; not reviewed.
+   * - The search chooses its kept code a bit ahead, for both values of the last preamble bit
+     - The path from dout through the whole choice missed setup by 0.135 ns at the slow corner
+       (design note 5.9).
+     - ``logic_setup`` and ``logic_hold``; ``acq_kept_code``, ``acq_bank_ends``, ``logic_bench``
+       and ``logic_reset`` with the same rule.

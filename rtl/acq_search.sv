@@ -20,7 +20,7 @@ module acq_search #(
     logic [4:0] bit_count;
     logic [2:0] score;
     logic [2:0] scores [CODES];
-    logic [2:0] best_code;
+    logic [2:0] best_if_agree, best_if_not;
 
     wire expected = PREAMBLE[5'd31 - bit_count];
     wire agree    = (dout == expected);
@@ -44,7 +44,7 @@ module acq_search #(
                 score        <= '0;
                 if (code == 3'(CODES - 1)) begin
                     locked <= 1'b1;
-                    code   <= best_code;
+                    code   <= agree ? best_if_agree : best_if_not;
                 end else begin
                     code <= code + 3'd1;
                 end
@@ -58,17 +58,18 @@ module acq_search #(
     // Centre of the longest run of top-scoring codes
     // ------------------------------------------------------------------------------------------------
 
-    // The last code's score is still in flight when the choice is made, so it is taken from the
-    // accumulator here. An even run has two middle codes: the one nearer the bank's end is kept
-    // where the run touches code 0 or code 7, and the lower one elsewhere.
+    // The last code's score is still in flight when the choice is made, so the choice is made ahead
+    // for both values of the last bit, from registers only, and dout merely selects one. This keeps
+    // the path from dout to code a few gates long. An even run has two middle codes: the one nearer
+    // the bank's end is kept where the run touches code 0 or code 7, and the lower one elsewhere.
 
-    logic [2:0] final_scores [CODES];
-    logic [2:0] top;
-    logic [3:0] run_start, run_length, best_start, best_length;
+    function automatic logic [2:0] centre_of_best_run(input logic [2:0] last_score);
+        logic [2:0] final_scores [CODES];
+        logic [2:0] top;
+        logic [3:0] run_start, run_length, best_start, best_length;
 
-    always_comb begin
-        for (int index = 0; index < CODES; index++) final_scores[index] = scores[index];
-        final_scores[CODES - 1] = score + {2'b00, agree};
+        for (int index = 0; index < CODES - 1; index++) final_scores[index] = scores[index];
+        final_scores[CODES - 1] = last_score;
 
         top = '0;
         for (int index = 0; index < CODES; index++)
@@ -92,9 +93,13 @@ module acq_search #(
         end
 
         if (best_start + best_length == 4'(CODES) && best_start != 0)
-            best_code = 3'(best_start + best_length / 2);
-        else
-            best_code = 3'(best_start + (best_length - 4'd1) / 2);
+            return 3'(best_start + best_length / 2);
+        return 3'(best_start + (best_length - 4'd1) / 2);
+    endfunction
+
+    always_comb begin
+        best_if_agree = centre_of_best_run(score + 3'd1);
+        best_if_not   = centre_of_best_run(score);
     end
 
 endmodule

@@ -1,0 +1,58 @@
+model_channel: channel at rx_code for the model's block run and its transistor reference
+* ----------------------------------------------------------------------------------------------------
+* model_channel.sp: channel at a fixed code, RF and charge from files
+* ----------------------------------------------------------------------------------------------------
+* Run by python3 -m dolir.model_bench, which writes rf_source.spice and injection.spice into the run
+* folder and adds the transient. The injected charge is the bench's instrument, never part of a cell.
+
+.include ../cells/bias.spice
+.include ../cells/tgen.spice
+.include ../cells/phases.spice
+.include ../cells/mult.spice
+.include ../cells/integ.spice
+.include ../cells/comp.spice
+.include ../cells/core.spice
+.include ../cells/channel.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include rf_source.spice
+.include injection.spice
+
+.param vdd=1.2 rx_code=5
+.param period=20n clock_delay=2n
+.param code_bit0={vdd * (1 - (rx_code - 2 * floor(rx_code / 2)))}
+.param code_bit1={vdd * (1 - (floor(rx_code / 2) - 2 * floor(rx_code / 4)))}
+.param code_bit2={vdd * (1 - floor(rx_code / 4))}
+
+* ----------------------------------------------------------------------------------------------------
+* Supply, reference current, clock and code
+* ----------------------------------------------------------------------------------------------------
+
+vdd        vdd      0        {vdd}
+iref       vdd      iref     20u
+vclock     clock_source 0    pulse(0 {vdd} {clock_delay} 50p 50p {period/2 - 50p} {period})
+rclock     clock_source clk  50
+vcode0     code0_n  0        {code_bit0}
+vcode1     code1_n  0        {code_bit1}
+vcode2     code2_n  0        {code_bit2}
+xcode0     code0    code0_n  vdd 0    sg13g2_inv_1
+xcode1     code1    code1_n  vdd 0    sg13g2_inv_1
+xcode2     code2    code2_n  vdd 0    sg13g2_inv_1
+
+* ----------------------------------------------------------------------------------------------------
+* RF port: source of 50 ohm, EMF twice the matched port amplitude
+* ----------------------------------------------------------------------------------------------------
+
+rrf        rf_source rf      50
+
+* ----------------------------------------------------------------------------------------------------
+* Channel, decision loaded as in the link
+* ----------------------------------------------------------------------------------------------------
+
+xchannel   rf clk iref code0 code1 code2 dout doutb vdd 0    channel
+xdoutinv   dout_n   dout     vdd 0    sg13g2_inv_1
+
+.options method=gear reltol=1e-4
+.save v(clk) v(xchannel.rst) v(xchannel.stb) v(xchannel.outp) v(xchannel.outn) v(xchannel.xcore.xmult.s1) v(xchannel.xcore.xmult.s2)
+
+* The transient and the table are added by dolir.model_bench, which knows the times.
+.end

@@ -1,0 +1,748 @@
+.. ----------------------------------------------------------------------------------------------------
+.. datasheet.rst: dolir receive channel datasheet
+.. ----------------------------------------------------------------------------------------------------
+
+==========================================================
+dolir: correlating IR-UWB receive channel, IHP SG13G2
+==========================================================
+
+1. Description
+==============
+
+dolir is the receive channel of an impulse-radio UWB link for a wearable medical patch. It takes
+binary-PAM Gaussian monocycles (sigma 27 ps) at 50 Mb/s from a 50 ohm RF port and delivers one
+decided bit per clock period. Each bit, a cascaded-MOS four-quadrant V-I multiplier multiplies the
+received monocycle by a template monocycle made on chip, an auto-zeroed, mirror-loaded stage
+integrates the product current on MIM capacitors during a window of about 1 ns around the template,
+and a StrongARM comparator decides at the strobe. A 3-bit capacitor bank sets the template's delay.
+The acquisition search (acq_search, SystemVerilog) steps the delay code over a 32-bit preamble and
+keeps the code of the highest correlation.
+
+The channel is built in IHP SG13G2 with sg13_lv MOS at 1.2 V, kit resistors and cap_cmim
+capacitors. The multiplier and integrator form one drawn cell (the core); the other blocks are
+schematics simulated with junction areas and estimated wire loads.
+
+.. code-block:: text
+
+    rf ─[50R, Cc]─► mult ─ia,ib─► integ ──────────── outp,outn ─► comp ─dout─► acq_search
+                     ▲  ▲          ▲ az,azc  ▲ rst                  ▲ stb             │
+              tp,tn  │  │ vyr      └──── phases ────────────────────┘                 │ code[2:0]
+    clk ─► tgen ─────┘  │                 ▲ taps, clk                                 │
+            ▲ └─ taps ──┼─────────────────┘                                           │
+            └─ code ────┼─────────────────────────────────────────────────────────────┘
+    iref ─► bias ─ vxt, vyr, vbp, vcmp ─► mult, integ, tgen
+                        └── core: mult and integ, drawn as one cell
+
+2. Pins
+=======
+
+The channel's pins are those of the subcircuit ``channel`` in ``cells/channel.spice``. The search
+(``rtl/acq_search.sv``) sits in the digital domain beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 78
+
+   * - Pin
+     - Type
+     - Function
+   * - rf
+     - input
+     - RF port, terminated in 50 ohm on chip and AC-coupled to the multiplier
+   * - clk
+     - input
+     - bit clock, 50 MHz; the rising edge starts a bit, the falling edge ends the decision
+   * - iref
+     - input
+     - reference current, 20 uA sunk by the bias block
+   * - code0, code1, code2
+     - input
+     - delay code of the template, from acq_search (code0 is the least significant bit)
+   * - dout, doutb
+     - output
+     - decided bit and its complement, valid within 5 ns of the rising clock edge and held past the
+       falling edge
+   * - vdd, vss
+     - supply
+     - 1.2 V supply and ground
+
+The search's ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 78
+
+   * - Port
+     - Type
+     - Function
+   * - clk
+     - input
+     - the channel's clock; every register acts on the falling edge
+   * - rst_n
+     - input
+     - asynchronous reset, active low; the search restarts at code 0 when it is released
+   * - dout
+     - input
+     - the channel's decision, sampled at the falling edge
+   * - code[2:0]
+     - output
+     - delay code; steps once every four preamble bits, then holds the kept code
+   * - locked
+     - output
+     - high once the kept code is set, 32 bits after reset
+
+3. Operating conditions
+=======================
+
+The figures of this datasheet hold under the conditions below. The preamble must be the search's
+``PREAMBLE`` parameter, sent in time order (``tests/cases/link_bits.txt`` holds the one used here).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+   * - Supply vdd, V
+     - 1.08
+     - 1.2
+     - 1.32
+   * - Temperature, C
+     - 0
+     - 27
+     - 70
+   * - Reference current into iref, uA
+     -
+     - 20
+     -
+   * - Clock frequency, MHz (50 ohm source, 50 ps edges)
+     -
+     - 50
+     -
+   * - RF source impedance, ohm
+     -
+     - 50
+     -
+   * - Received monocycle, peak at the matched port, mV
+     - 10
+     -
+     -
+
+4. Electrical characteristics
+=============================
+
+The figures below come from one whole run of ``signoff run signoff/dolir.toml`` (run folder
+``build/main/full3``), whose link bench was repeated once the machine was free, by ``signoff sim
+signoff/dolir.toml link`` at each corner (run folders ``build/main/lk_<corner>``). The core (mult and
+integ) is its extracted layout, capacitance only, in every bench; bias, tgen, phases and comp are
+schematics with junction areas and estimated wire loads. Noise and snr are estimates from
+``.noise``, because ngspice's devices are silent in transient. The corners are those of
+``signoff/dolir.limits.toml``: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives),
+slow_hot (ss, 1.08 V, 70 C, wcs passives) and fast_cold (ff, 1.32 V, 0 C, bcs passives).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 10 10 10 10 14
+
+   * - Parameter (bench)
+     - Limit
+     - typ
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - Source
+   * - Bits correct of 64 after the preamble, 10 mV peak (link)
+     - 64 at typ
+     - 64
+     - 64
+     - 64
+     - 64
+     - extracted
+   * - Bits correct of 64 after the preamble, 20 mV peak (link)
+     - 64
+     - 64
+     - 64
+     - 64
+     - 64
+     - extracted
+   * - Supply power over the data bits, mW (link)
+     - <= 5 at typ
+     - 4.29
+     - 3.56
+     - 3.39
+     - 5.29
+     - extracted
+   * - Eye, smallest signed outp - outn at the strobe, 10 mV, mV (link)
+     -
+     - 8.83
+     - 6.51
+     - 4.84
+     - 10.2
+     - extracted
+   * - Eye, 20 mV, mV (link, own row)
+     - >= 5
+     - 18.1
+     - 13.4
+     - 7.90
+     - 20.9
+     - extracted
+   * - Kept code against the code of the pulse, 10 mV (link)
+     -
+     - 1
+     - 0
+     - 1
+     - 1
+     - extracted
+   * - Kept code against the code of the pulse, 20 mV (link, own row)
+     - <= 1
+     - 1
+     - 0
+     - 0
+     - 1
+     - extracted
+   * - CPU time of one 96-bit link run, s
+     -
+     - 1127 to 1133
+     - 1127 to 1138
+     - 1092 to 1097
+     - 1118 to 1126
+     - extracted
+   * - Multiplier bandwidth, RF port to output current, GHz (mult_ac)
+     - >= 5
+     - 25.6
+     - 26.9
+     - 23.6
+     - 27.7
+     - extracted
+   * - Multiplier G at the template peak, mS (mult_ac)
+     -
+     - 7.51
+     - 8.23
+     - 6.76
+     - 8.36
+     - extracted
+   * - Input-referred noise at 4 GHz, nV/rtHz (noise, .noise)
+     - <= 5
+     - 3.85
+     - 3.34
+     - 4.32
+     - 3.47
+     - extracted
+   * - Auto-zero residue of a 20 mV step after 5 ns, % (az_step)
+     - <= 1
+     - 0.015
+     - 0.048
+     - 0.062
+     - 0.0012
+     - extracted
+   * - Window growth, rst opening to strobe (window_gain)
+     - <= 2
+     - 0.76
+     - 0.48
+     - 0.37
+     - 1.09
+     - extracted
+   * - Template spectral peak, GHz, codes 0 to 7 (template)
+     - 3.1 to 10.6
+     - 5.54
+     - 3.91 to 3.92
+     - 3.89
+     - 7.34 to 7.35
+     - schematic tgen, extracted load
+   * - Template generator power, uW (template)
+     -
+     - 201 to 204
+     - 155 to 157
+     - 156 to 158
+     - 259 to 262
+     - schematic
+   * - Model against transistors, worst error of outp - outn, % (model)
+     - <= 10
+     - 2.88
+     - 6.61
+     - 2.91
+     - 3.81
+     - model, extracted
+   * - Core bandwidth alone, GHz (core_ac, ``signoff/core.toml``)
+     - >= 5
+     - 25.6
+     - 26.9
+     - 23.6
+     - 27.7
+     - extracted
+
+5. Per-bit noise and bit-error rate
+===================================
+
+The bit_noise bench estimates the noise of one decision at the comparator pins. A ``.noise`` run of
+the core at rest sizes seeded current sources at the integration nodes and switches, which then run
+through 30 quiet bits of the whole phase sequence, so the auto-zero sample and the window both
+appear; the comparator's input noise is added in RSS. The table gives the run of
+``build/main/full3`` on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (bit_noise, .noise estimate)
+     - typ
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - Noise sigma at the pins, 20 mV run, mV
+     - 1.62
+     - 1.81
+     - 1.82
+     - 1.34
+   * - Aligned signal at the pins, 20 mV, mV
+     - 16.9
+     - 13.2
+     - 9.84
+     - 20.0
+   * - snr at 20 mV (own row, at least 3.7)
+     - 10.4
+     - 7.27
+     - 5.40
+     - 14.9
+   * - snr at 10 mV (own row, at least 3.7)
+     - 5.21
+     -
+     -
+     -
+
+The signal scales with the input and the noise does not, so the error rate of one bit from noise
+alone is Q(snr) at any amplitude, with snr scaled from the 20 mV run. The plot
+(``doc/bit_error_amplitude.png``, drawn by ``tools/datasheet_plots.py`` from ``build/main/full3``)
+leaves out the offset of section 6, which shifts each curve by the offset over the signal per mV. At
+10 mV the rate is about 1e-7 at typ and 4e-3 at slow_hot.
+
+.. image:: bit_error_amplitude.png
+
+6. Offset
+=========
+
+The correlation offset is the signed RF amplitude at which the decision turns, found by a binary
+search of one bit of the channel at rx_code over fixed-seed mismatch samples, untrimmed (offset
+bench, extracted core, ``build/main/full3``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Figure (offset)
+     - Value
+     - Limit
+     - Samples
+   * - Offset sigma at typ, mV
+     - 3.39
+     - <= 4
+     - 30
+   * - Offset sigma at slow_hot, mV (own row)
+     - 6.01
+     - <= 4
+     - 10, not met
+
+At slow_hot the gain from the RF port to the comparator pins is 0.49 against 0.85 at typ, because
+the integration nodes leak (window growth 0.37), so the offsets of the comparator and of the template
+drive weigh more there. With the same 10 draws, the comparator's mismatch alone off gives 3.99 mV
+and that of tgen and bias off gives 4.50 mV. A comparator with its input pair and latch NMOS twice as
+large was tried on the schematic (10 seeds at slow_hot, ``tools/sim.py benches/offset.sp``): 6.41 mV
+against 5.63 mV with the present comparator, because its input capacitance lowers the coupling
+divider, so it was not kept. The row stays open (``signoff/pending``).
+
+7. Template
+===========
+
+The template generator makes tp - tn from an inverter chain, a NAND and a MOS-capacitor CR stage;
+the delay bank moves it by one step a code. The spectra of one pulse at every code and corner
+(template bench, schematic tgen loaded by the extracted core, ``build/main/full3``) are drawn in
+``doc/template_spectra.png`` by ``tools/datasheet_plots.py``. Their peaks lie between 3.89 and 7.35
+GHz and move by less than 0.02 GHz over the codes. The grey band is 3.1 to 10.6 GHz.
+
+.. image:: template_spectra.png
+
+The delay step and the template centre of rx_code, from the template bench at two codes in the model
+bench, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (model bench)
+     - typ
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - rx_code of the corner
+     - 5
+     - 2
+     - 6
+     - 1
+   * - Delay step, ps
+     - 15.5
+     - 29.5
+     - 26.0
+     - 11.0
+   * - Template centre after the clock edge, ns
+     - 1.375
+     - 2.051
+     - 2.183
+     - 0.911
+
+8. Real-number model
+====================
+
+The model (``model/``, SystemVerilog under Verilator) reads like the channel's equations. The
+received port voltage v reaches the triodes ``delay_s`` late through one pole and meets the sampled
+template x of the code there, i = G(x) v with G(x) = g1 x + g3 x^3. The integrator gives
+dv/dt = growth v + i / C from the opening of rst to the strobe, to which the offset at the pins and
+the az residue of the previous bit add. The comparator decides on that sum plus its offset and the
+per-bit noise, which numpy draws. acq_search itself, unchanged, chooses the code. Every parameter
+comes from block runs at the corner, made by the model bench (``dolir/model_bench.py``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameter
+     - Block run
+   * - G(x), pole
+     - ``benches/model_gain.sp``: the core with the template held at eight levels through 200 ohm;
+       low-frequency gain and -3 dB point of the differential short-circuit current
+   * - delay
+     - ``benches/model_mult.sp``: tgen and core with the integration nodes held; charge of the
+       output current for pulses at -1, 0 and +1 steps, fitted on a 0.1 ps grid
+   * - template, C, growth, window, offset, residue
+     - ``benches/model_channel.sp``: the channel at rx_code with the RF quiet and charge injected
+       at three times on the integration nodes; the template is that of the quiet bit, as the
+       swing of the integration nodes shapes it (design note 5.8)
+   * - step, centre
+     - ``benches/template.sp`` at rx_code and one neighbour
+
+The parameters at each corner, extracted core (``build/main/full3``), are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Parameter
+     - typ
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - g1, mS/V
+     - 71.3
+     - 81.3
+     - 68.4
+     - 72.2
+   * - g3, mS/V^3
+     - -514
+     - -634
+     - -508
+     - -501
+   * - Pole, GHz
+     - 16.2
+     - 16.3
+     - 15.3
+     - 17.0
+   * - Delay, ps
+     - 2.3
+     - 2.3
+     - 2.6
+     - 2.2
+   * - Integration capacitance, fF
+     - 375
+     - 411
+     - 399
+     - 369
+   * - Growth, 1/ns
+     - -0.356
+     - -0.582
+     - -0.711
+     - +0.053
+   * - Window, ns after the clock edge
+     - 0.852 to 1.943
+     - 1.267 to 2.921
+     - 1.387 to 3.067
+     - 0.544 to 1.307
+   * - Offset at the pins, mV
+     - -0.551
+     - -0.339
+     - -0.291
+     - -0.583
+
+The same bench then runs eight reference bits through the channel on transistors (+/-10 and
++/-20 mV, placed -1 to +1 step from the centre) and the model on the same pulses at the same code.
+The worst error of outp - outn at the strobe is 2.88, 6.61, 2.91 and 3.81 % at typ, slow_cold,
+slow_hot and fast_cold, against a limit of 10 %. The largest errors fall on the bits placed one step
+late, where the correlation is smallest.
+
+The model's bit-error rates come from ``tests/cases/model_typ.params``, made by ``make model-params``
+from the model bench and bit_noise at typ on the schematic, so the receiver's own noise (2.40 mV rms
+a bit at the pins, an estimate from ``.noise``) and its offset stay in. White noise is added at the
+RF port, and Eb is the received energy of one bit there. The model_ber bench of the sign-off run
+(``signoff run signoff/dolir.toml``, 30,000 bits a point) gives the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Figure (model_ber, typ, 20 mV, model)
+     - Value
+     - Limit
+   * - Eb/N0 at a bit-error rate of 1e-3, AWGN, dB
+     - 7.61
+     -
+   * - AWGN loss against ideal antipodal signalling (6.79 dB), dB
+     - 0.82
+     - <= 2 (stretch)
+   * - Bit-error rate over 100 LOS realisations at 7.61 dB, 64 data bits each
+     - 0.297
+     - printed (stretch)
+
+The loss comes from the receiver's own noise and from the template, whose shape differs from the
+received monocycle. A Gaussian estimate from the model's noiseless correlation, which holds because
+the model is linear in the port voltage, puts 1e-3 at 7.39 dB (a loss of 0.60 dB), within the
+counting error of 30,000 bits.
+
+Over the LOS channel the receiver captures only the paths that fall in its one template, and in
+about half of the realisations the first path arrives with its sign inverted, so the search keeps a code
+about four steps early, where the template's other lobe correlates weakly. The rate therefore stays
+high at every Eb/N0. The curves of ``make ber`` (100,000 bits a point over AWGN, 200 realisations of 256 data bits a point over the LOS channel, run folder ``build/ber``) are drawn in ``doc/ber_model.png`` by
+``tools/datasheet_plots.py``.
+
+.. image:: ber_model.png
+
+The points of that run are listed below; the Gaussian column is the estimate from the noiseless
+correlation, and the ideal column is Q(sqrt(2 Eb/N0)).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 12 20 18 18
+
+   * - Channel
+     - Eb/N0, dB
+     - Errors
+     - Bit-error rate
+     - Gaussian
+     - Ideal
+   * - AWGN
+     - 4
+     - 1682 of 100000
+     - 0.0168
+     - 0.0169
+     - 0.0125
+   * - AWGN
+     - 5
+     - 881 of 100000
+     - 0.00881
+     - 0.00882
+     - 0.00595
+   * - AWGN
+     - 6
+     - 410 of 100000
+     - 0.0041
+     - 0.00403
+     - 0.00239
+   * - AWGN
+     - 7
+     - 173 of 100000
+     - 0.00173
+     - 0.00156
+     - 0.000773
+   * - AWGN
+     - 8
+     - 68 of 100000
+     - 0.00068
+     - 0.000499
+     - 0.000191
+   * - AWGN
+     - 9
+     - 15 of 100000
+     - 0.00015
+     - 0.000127
+     - 3.36e-05
+   * - AWGN
+     - 10
+     - 1 of 100000
+     - 1e-05
+     - 2.47e-05
+     - 3.87e-06
+   * - LOS
+     - 6
+     - 16819 of 51200
+     - 0.329
+     - 
+     - 0.00239
+   * - LOS
+     - 9
+     - 13600 of 51200
+     - 0.266
+     - 
+     - 3.36e-05
+   * - LOS
+     - 12
+     - 10362 of 51200
+     - 0.202
+     - 
+     - 9.01e-09
+   * - LOS
+     - 15
+     - 7589 of 51200
+     - 0.148
+     - 
+     - 9.12e-16
+   * - LOS
+     - 18
+     - 5551 of 51200
+     - 0.108
+     - 
+     - 1.4e-29
+   * - LOS
+     - 21
+     - 4226 of 51200
+     - 0.0825
+     - 
+     - 5.3e-57
+   * - LOS
+     - 24
+     - 3420 of 51200
+     - 0.0668
+     - 
+     - 1.44e-111
+
+
+9. Acquisition search
+=====================
+
+The search scores four preamble bits a code, from code 0 to code 7, at the falling clock edge, then
+keeps the centre of the longest run of top scores. Of an even run it keeps the middle code nearer
+the bank's end where the run touches code 0 or code 7, and the lower one elsewhere. The choice is
+made a bit ahead for both values of the last preamble bit, so dout only selects between two codes
+(design note 5.9). The kept code is within one step of the best, because each decision carries only
+a sign. The logic's benches gave the results below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Check (bench)
+     - Result
+     - Limit
+   * - Self-checking bench on the model, failed cases of 39 (logic_tb)
+     - 0
+     - 0
+   * - Unknown outputs after reset, power-up and mid-search (logic_reset, Icarus)
+     - 0
+     - 0
+   * - Wrong states after reset, after an unknown bit and mid-search (logic_reset)
+     - 0
+     - 0 (own row)
+   * - Routing violations, stock ORFS flow (logic_flow)
+     - 0
+     - 0
+   * - Worst setup slack, slow and fast Liberty, 5 % derate, ns (logic_flow)
+     - 3.37
+     - >= 0
+   * - Worst hold slack, slow and fast Liberty, 5 % derate, ns (logic_flow)
+     - 0.19
+     - >= 0
+   * - Kept code for nine score patterns and at the bank ends (acq_cases, Icarus)
+     - 0 misses
+     - 0 (own rows)
+
+The routed search holds 33 flip-flops and 813 instances with fill. The flow's constraints give dout
+at most 5 ns after the rising edge and want code and locked 2 ns before the next one.
+
+10. Power by block
+==================
+
+The supply power of each block was measured in the design run ``benches/power_blocks.sp`` at typ
+(``python3 tools/sim.py benches/power_blocks.sp --corner typ``, schematic, RF quiet, two bits after a
+warm-up bit), with each block on its own supply ammeter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Block
+     - Power, uW
+     - Share, %
+   * - core (mult and integ)
+     - 3793
+     - 89.4
+   * - tgen
+     - 202
+     - 4.8
+   * - bias
+     - 180
+     - 4.2
+   * - comp
+     - 32
+     - 0.7
+   * - phases
+     - 11
+     - 0.3
+   * - reference current, 20 uA from vdd
+     - 24
+     - 0.6
+   * - total
+     - 4242
+     - 100
+
+The link bench's supply power at typ, over the data bits on the extracted core, is in section 4.
+
+11. Area
+========
+
+The drawn core (mult and integ) measures 60.56 by 191.75 um, 11,612 um2 by signoff's figure
+``core.area_um2`` (``make layout``). The other blocks are not drawn yet; their areas below are
+estimates by ``tools/device_area.py --core-um2 11612`` from the devices of their schematics: 1.3
+times the MIM area, 1.5 times the standard-cell area, and the MOS and resistor area times 52.8, the
+ratio that gives the drawn core's own area the same way. The ratio comes from a core of
+cross-coupled quads, dummies and a common-centroid MIM array, so the estimates are likely high for
+tgen, whose MOS capacitors are compact.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Block
+     - Devices
+     - Area, um2
+     - Source
+   * - core (mult and integ)
+     - 35
+     - 11,612
+     - drawn
+   * - tgen
+     - 174
+     - 24,066
+     - estimate
+   * - bias (four 2 pF decoupling MIMs)
+     - 18
+     - 10,593
+     - estimate
+   * - comp
+     - 19
+     - 2,539
+     - estimate
+   * - phases
+     - 10
+     - 103
+     - estimate
+   * - channel
+     -
+     - 48,913
+     - core drawn, rest estimated
+
+.. image:: core_layout.png
+
+12. Open items
+==============
+
+``signoff/pending`` lists what is not met. The offset sigma at slow_hot (section 6) is 6.01 mV
+against 4 after three attempts, and the two-step auto-zero has had no independent review. The LOS
+bit-error rate is printed and gates nothing.
