@@ -59,15 +59,8 @@ def clock_rise(bit):
 
 def template_run(setting, rx_code):
     """Template centre of rx_code after the clock edge, as the link places pulses, and the delay step."""
-    body = spice.deck_body(ROOT / "benches/template.sp")
-    neighbours = (rx_code - 1 if rx_code == CODES - 1 else rx_code + 1, rx_code)
-    centres = {}
-    for code in neighbours:
-        values = spice.run(setting, f"template_code{code}", [*body, f".param code={code}"], minutes=5)
-        if "tclk" not in values:
-            raise MeasurementError(f"the template bench printed no clock edge at code {code}")
-        time, drain = read_table(setting.folder / "drain.txt", 2)
-        centres[code] = correlation.centre(time, drain, link.PULSE_SIGMA) - values["tclk"]
+    neighbour = rx_code - 1 if rx_code == CODES - 1 else rx_code + 1
+    centres = link.template_centres(setting, (neighbour, rx_code))
     low, high = min(centres), max(centres)
     step = (centres[high] - centres[low]) / (high - low)
     if step <= 0:
