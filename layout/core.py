@@ -53,46 +53,52 @@ DEVICES = {
 # ----------------------------------------------------------------------------------------------------
 # Rows from the bottom up: name, side of the gate straps, slot pitch (0 packs the units), units from
 # left to right. "-xt1" is a dummy of one xt1 unit tied to its bulk; "xnsb~" exchanges the two ends
-# (source and drain), which mirrors a single-finger unit or a resistor.
+# (source and drain), which mirrors a single-finger unit or a resistor. The right half of a row is
+# placed as the mirror image of its left half. The inner pmos units turn their source to the axis,
+# because the spines of fa, ia and ga pass over them.
 ROWS = [
     ("rf",      None,   0,    "xrterm xrbias xrterm~"),
     ("triode",  "down", 5.8,  "-xt1 xt1 xt2 xt3 xt4 xt4 xt3 xt2 xt1 -xt1"),
-    ("follow",  "up",   5.8,  "-xf1 xf1 xf2 xf3 xf4 xf4 xf3 xf2 xf1 -xf1"),
+    ("follow",  "up",   5.8,  "-xf1 xf1 xf2 xf3 xf4 xf4~ xf3~ xf2~ xf1~ -xf1"),
     ("switch",  "up",   0,    "xnga xnfa xnua xnsa xnsb~ xnub xnfb~ xngb"),
     ("fixed",   "down", 0,    "-xpfa xpfa xpfb xpfb xpfa -xpfa"),
-    ("dynamic", "down", 0,    "-xpda xpda xpdb xpdb~ xpda~ -xpda"),
-    ("fine",    "down", 0,    "-xpea xpea xpeb xpeb~ xpea~ -xpea"),
-    ("cross",   "up",   0,    "-xpca xpca xpcb xpcb~ xpca~ -xpca"),
+    ("dynamic", "down", 0,    "-xpda xpda xpdb~ xpdb xpda~ -xpda"),
+    ("fine",    "down", 0,    "-xpea xpea xpeb~ xpeb xpea~ -xpea"),
+    ("cross",   "up",   0,    "-xpca xpca xpcb~ xpcb xpca~ -xpca"),
     ("reset",   "up",   0,    "xpra xprb~"),
 ]
 
 # Metal2 channels below, between and above the rows: tracks of the row below, tracks that both rows
-# share, tracks of the row above, each from the bottom up. NET:W sets a track's width. Above the
-# switches, az runs between fa and fb, so that its edge at TRIG kicks the two fine gates alike, and a
-# vss track screens the memory tracks from the other phases.
+# share, tracks of the row above, each from the bottom up. NET:W sets a track's width, and A|B draws A
+# left of the axis and B right of it at one height. A pair whose units lie on both halves takes two
+# tracks of one group, with the same supply on either side of them. ia and ib also have a supply
+# track between them, since their mutual capacitance loads the integrator twice over.
 CHANNELS = [
-    ("",                       "",               ""),
-    ("vss:0.8 rf rfg vyr",     "",               "vss:0.8 rfg vyr"),
-    ("",                       "s1 s2 s3 s4",    ""),
-    ("ia ib tp vss:0.8 tn",    "",               "vss:0.8 ia ib"),
-    ("ga fa az fb gb vss:0.8 azc azcb azb", "",   "vbp vdd:0.8"),
-    ("ia ib vdd:0.8",          "",               "ga gb vdd:0.8"),
-    ("ia ib vdd:0.8",          "",               "fa fb vdd:0.8"),
-    ("ia ib vdd:0.8",          "",               "ia ib vdd:0.8"),
-    ("ia ib vdd:0.8",          "",               "vdd:0.8 outn outp vcmp"),
-    ("rstb",                   "",               ""),
+    ("",                                           "",                                     ""),
+    ("vss:0.8 rf rfg vyr",                         "",                                     "vss:0.8 rfg vyr"),
+    ("",                                           "vss:0.8 s1 s2 vss s4 s3 vss",          ""),
+    ("vss tp tn vss ia vss ib",                    "vss:0.8",                              "ia|ib"),
+    ("ga|gb fa|fb az vss azc azcb azb",            "",                                     "vbp vdd:0.8"),
+    ("vdd:0.8 ia vdd ib vdd",                      "",                                     "ga gb vdd:0.8"),
+    ("vdd:0.8 ia vdd ib vdd",                      "",                                     "fa fb vdd:0.8"),
+    ("vdd:0.8 ia vdd ib vdd",                      "",                                     "ia vdd ib vdd:0.8"),
+    ("vdd:0.8 ia vdd ib",                          "vdd:0.8",                              "vcmp outn|outp"),
+    ("rstb",                                       "",                                     ""),
 ]
 
-# Metal3 spines: net, centre x, width. Every track of a net runs to each spine of that net. The phase
-# spines run outside the supply spines, one on each side, because a phase that reaches one memory node
-# closer than the other kicks the held gates apart when it switches.
+# Differential pairs, a side first. The routing is a mirror image about x = 0 with a and b exchanged.
+PAIRS = [("fa", "fb"), ("ga", "gb"), ("ia", "ib"), ("outn", "outp"), ("s1", "s2"), ("s4", "s3"), ("tp", "tn")]
+
+# Metal3 spines: net, centre x, width. Every track of a net runs to each spine of that net. The two
+# nets of a pair have mirrored spines, and vbp, vcmp, the phases and the supplies lie on the axis or
+# on both sides.
 SPINES = [
     ("rfg",    0.0,  0.6), ("vbp",  0.0,  0.6),
     ("fa",    -1.2,  0.6), ("fb",   1.2,  0.6),
     ("ia",    -2.4,  0.6), ("ib",   2.4,  0.6),
     ("ga",    -3.6,  0.6), ("gb",   3.6,  0.6),
     ("outn",  -4.8,  0.6), ("outp", 4.8,  0.6),
-    ("vcmp",  -7.2,  0.6),
+    ("vcmp",  -7.2,  0.6), ("vcmp", 7.2,  0.6),
     ("rf",    -8.4,  0.6), ("vyr",  8.4,  0.6),
     ("rst",   -9.6,  0.6), ("vxt",  9.6,  0.6),
     ("vss",  -12.4,  1.6), ("vss", 12.4,  1.6),
@@ -133,6 +139,7 @@ GAP = 2.4            # between units, holding a well or substrate tie
 TRACK = 0.4          # default track width
 TRACK_SPACE = 0.35
 MARGIN = 0.5         # row to first track
+PAD_CLEAR = 0.44     # gate pad to the screen beside it
 CUT = {"Cont": (0.16, 0.20), "Via1": (0.19, 0.29), "Via2": (0.19, 0.29), "Via3": (0.19, 0.29),
        "Via4": (0.19, 0.29), "TopVia1": (0.42, 0.42)}
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
@@ -262,21 +269,38 @@ for name, side, slot, text in ROWS:
     rows.append({"name": name, "side": side, "slot": slot, "units": units,
                  "height": max(unit.height for unit in units)})
 
+partner = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
 channels = []
 for lower, shared, upper in CHANNELS:
     tracks = []
-    for group, text in (("lower", lower), ("shared", shared), ("upper", upper)):
-        for word in text.split():
-            net, _, width = word.partition(":")
-            tracks.append({"net": net, "group": group, "width": float(width or TRACK), "xs": []})
+    words = [(group, word) for group, text in (("lower", lower), ("shared", shared), ("upper", upper))
+             for word in text.split()]
+    for slot, (group, word) in enumerate(words):
+        names, _, width = word.partition(":")
+        halves = names.split("|")
+        for net, side in zip(halves, (-1, 1) if len(halves) == 2 else (0,)):
+            tracks.append({"net": net, "group": group, "width": float(width or TRACK), "xs": [],
+                           "side": side, "slot": slot})
     channels.append(tracks)
+
+
+def twin(track, number):
+    """The full-length track of a track's pair partner in the same group of the same channel."""
+    if track["side"] or track["net"] not in partner:
+        return None
+    return next((t for t in channels[number] if t["net"] == partner[track["net"]] and not t["side"]
+                 and t["group"] == track["group"]), None)
+
 
 y = 0.0
 for number, row in enumerate(rows + [None]):
     y += MARGIN
-    for track in channels[number]:
-        track["y"] = snap(y + track["width"] / 2)
-        y += track["width"] + TRACK_SPACE
+    for slot in sorted({t["slot"] for t in channels[number]}):
+        level = [t for t in channels[number] if t["slot"] == slot]
+        width = max(t["width"] for t in level)
+        for track in level:
+            track["y"] = snap(y + width / 2)
+        y += width + TRACK_SPACE
     if row is None:
         break
     y += 0.75 if row["side"] == "down" else 0
@@ -285,25 +309,33 @@ for number, row in enumerate(rows + [None]):
 stack_top = y
 
 
-def connect(strip, number, prefer, strict=False):
-    """Run a Metal1 strip of a row to its net's track in the channel above or below, with Via1."""
+def connect(strip, number, prefer, strict=False, far=False):
+    """Run a Metal1 strip of a row to its net's nearest (or farthest) track in the channel above or below."""
     x0, x1, y0, y1, net = strip
     sides = {"down": (number, ("shared", "upper")), "up": (number + 1, ("lower", "shared"))}
     for direction in [prefer] if strict else [prefer, {"up": "down", "down": "up"}[prefer]]:
         channel, groups = sides[direction]
-        track = next((t for t in channels[channel] if t["net"] == net and t["group"] in groups), None)
-        if track:
+        found = [t for t in channels[channel] if t["net"] == net and t["group"] in groups]
+        if found:
+            nearest, farthest = (found[0], found[-1]) if direction == "up" else (found[-1], found[0])
+            track = farthest if far else nearest
             break
     else:
         raise RuntimeError(f"no track for net {net} next to row {rows[number]['name']}")
-    centre, level = (x0 + x1) / 2, track["y"]
+    # A pair member's riser runs on to its partner's track when that is the farther one, so that the
+    # risers of both members pass the same tracks.
+    centre, level, reach = (x0 + x1) / 2, track["y"], track["y"]
+    mate = twin(track, channel)
+    if mate and (mate["y"] - level) * (1 if direction == "up" else -1) > 0:
+        reach = mate["y"]
     if direction == "up":
-        rect("Metal1", x0, y0, x1, level + 0.2, net)
+        rect("Metal1", x0, y0, x1, reach + 0.2, net)
     else:
-        rect("Metal1", x0, level - 0.2, x1, y1, net)
+        rect("Metal1", x0, reach - 0.2, x1, y1, net)
     rect("Metal1", centre - 0.13, level - 0.2, centre + 0.13, level + 0.2, net)
     cuts("Via1", centre - 0.095, level - 0.095, centre + 0.095, level + 0.095, 0)
     track["xs"].append(centre)
+    return reach + 0.2 if direction == "up" else reach - 0.2
 
 
 for number, row in enumerate(rows):
@@ -317,14 +349,19 @@ for number, row in enumerate(rows):
         for unit in units:
             lefts.append(x)
             x += unit.width + GAP
+    # the right half is the mirror image of the left half
+    for i in range(len(units) // 2):
+        lefts[-1 - i] = -lefts[i] - units[-1 - i].width
+    if len(units) % 2:
+        lefts[len(units) // 2] = -units[len(units) // 2].width / 2
     away = {"down": "up", "up": "down", None: "up"}[row["side"]]
+    ends = []
     for unit, left in zip(units, lefts):
         unit.place(snap(left), row["y"], row["side"])
         for strip in unit.strips:
             rect("Metal1", strip[0], strip[2], strip[1], strip[3], strip[4])
             connect(strip, number, away)
-        for pad in unit.gates:
-            connect(pad, number, row["side"], strict=True)
+        ends += [connect(pad, number, row["side"], strict=True) for pad in unit.gates]
     kind = units[0].kind
     if kind not in ("nmos", "pmos"):
         continue
@@ -332,8 +369,22 @@ for number, row in enumerate(rows):
     edges = [(lefts[0] - GAP, lefts[0])] + list(zip([u.x + u.width for u in units], lefts[1:])) + \
             [(units[-1].x + units[-1].width, units[-1].x + units[-1].width + GAP)]
     height = min(max(unit.height, 1.0) for unit in units)
+    # Magic couples Metal1 sideways over 8 um. Every tie therefore runs on into the gate side channel
+    # as far as the gate risers and fills its gap there, up to PAD_CLEAR from the gate pads, so that
+    # each gate riser has the same screen beside it in place of a dummy's or another unit's riser. A
+    # tie of a slotted row also crosses the shared channel to its far track.
     for left, right in edges:
-        connect(tie(kind, snap((left + right) / 2), row["y"], height, bulk), number, away)
+        strip = tie(kind, snap((left + right) / 2), row["y"], height, bulk)
+        connect(strip, number, away, far=bool(slot))
+        x0, x1 = left + 0.63 + PAD_CLEAR, right - 0.63 - PAD_CLEAR
+        if row["side"] == "up":
+            edge = row["y"] + row["height"] + 0.75
+            rect("Metal1", strip[0], strip[3], strip[1], edge, bulk)
+            rect("Metal1", x0, edge, x1, max(ends), bulk)
+        else:
+            edge = row["y"] - 0.75
+            rect("Metal1", strip[0], edge, strip[1], strip[2], bulk)
+            rect("Metal1", x0, min(ends), x1, edge, bulk)
     if kind == "pmos":
         left, right = edges[0][0] - 0.4, edges[-1][1] + 0.4
         rect("NWell", left, row["y"] - 1.0, right, row["y"] + row["height"] + 1.0)
@@ -370,29 +421,79 @@ for name, centre, tier, top_tap, bottom_tap in MIMS:
 # Tracks, spines and ports
 # ----------------------------------------------------------------------------------------------------
 spines = [{"net": net, "x": x, "width": width, "ys": []} for net, x, width in SPINES]
-sides = {"w": top.dbbox().left - 1.0, "e": top.dbbox().right + 1.0}
 labelled = set()
+outer = max(-top.dbbox().left, top.dbbox().right) + 1.0
+sides = {"w": -outer, "e": outer}
+
+# Every track is the mirror image of itself or of its partner about x = 0: a full track spans -x to
+# x and as far as its partner, the halves of a split pair span mirrored ranges, and the tracks beside
+# and between a pair run at least as far as the pair. Risers and spines set the least span, and a
+# track with no riser is drawn when a spine of its net holds it.
 for tracks in channels:
     for track in tracks:
-        if not track["xs"]:
-            continue
         mine = [spine for spine in spines if spine["net"] == track["net"]]
-        lows = [x - 0.4 for x in track["xs"]] + [spine["x"] - spine["width"] / 2 - 0.1 for spine in mine]
-        highs = [x + 0.4 for x in track["xs"]] + [spine["x"] + spine["width"] / 2 + 0.1 for spine in mine]
+        ends = [x + offset for x in track["xs"] for offset in (-0.4, 0.4)]
+        ends += [spine["x"] + offset * (spine["width"] / 2 + 0.1) for spine in mine for offset in (-1, 1)]
+        track["reach"] = max(abs(x) for x in ends) if ends else None
+        track["ends"] = (min(ends), max(ends)) if ends else None
+        if track["side"] and ends and min(track["side"] * x for x in ends) < 0.2:
+            raise RuntimeError(f"split track {track['net']} crosses the axis")
+
+for number, tracks in enumerate(channels):
+    for track in tracks:
+        mate = twin(track, number)
+        if mate and track["reach"] and mate["reach"]:
+            track["reach"] = mate["reach"] = max(track["reach"], mate["reach"])
+    for track in tracks:
+        mate = twin(track, number)
+        if not mate or track["slot"] > mate["slot"]:
+            continue
+        ported = {PORTS.get(track["net"]), PORTS.get(mate["net"])} & set(sides)
+        for beside in tracks:
+            if track["slot"] - 1 <= beside["slot"] <= mate["slot"] + 1 and beside not in (track, mate) \
+                    and not beside["side"] and beside["reach"]:
+                beside["reach"] = max(beside["reach"], outer if ported else track["reach"])
+
+for tracks in channels:
+    for track in tracks:
+        if track["reach"] is None:
+            continue
+        if track["side"]:
+            other = next(t for t in tracks if t["slot"] == track["slot"] and t is not track)
+            low, high = track["ends"]
+            low, high = min(low, -other["ends"][1]), max(high, -other["ends"][0])
+        else:
+            low, high = -track["reach"], track["reach"]
         half = track["width"] / 2
         edge = PORTS.get(track["net"])
         if edge in sides and track["net"] not in labelled:
             labelled.add(track["net"])
             end = sides[edge]
-            lows.append(end)
-            highs.append(end)
+            low, high = min(low, end), max(high, end)
             inner = end + (1.0 if edge == "w" else -1.0)
             rect("Metal2.pin", end, track["y"] - half, inner, track["y"] + half)
             top.shapes(index["Metal2.text"]).insert(pya.DText(track["net"], (end + inner) / 2, track["y"]))
-        rect("Metal2", min(lows), track["y"] - half, max(highs), track["y"] + half, track["net"])
-        for spine in mine:
-            spine["ys"] += [track["y"] - half, track["y"] + half]
-            cuts("Via2", spine["x"] - spine["width"] / 2, track["y"] - half, spine["x"] + spine["width"] / 2, track["y"] + half, 0.05)
+        rect("Metal2", low, track["y"] - half, high, track["y"] + half, track["net"])
+        track["low"], track["high"] = low, high
+        for spine in spines:
+            if spine["net"] == track["net"]:
+                spine["ys"] += [track["y"] - half, track["y"] + half]
+                cuts("Via2", spine["x"] - spine["width"] / 2, track["y"] - half, spine["x"] + spine["width"] / 2,
+                     track["y"] + half, 0.05)
+
+# A supply track beside a row's gate straps also covers the straps and their pads, which screens
+# the gate contacts from the spines above them.
+for number, row in enumerate(rows):
+    if row["side"] == "down" and channels[number]:
+        track = channels[number][-1]
+        y0, y1 = track["y"], row["y"] - 0.3
+    elif row["side"] == "up" and channels[number + 1]:
+        track = channels[number + 1][0]
+        y0, y1 = row["y"] + row["height"] + 0.3, track["y"]
+    else:
+        continue
+    if track["net"] in ("vdd", "vss") and "low" in track:
+        rect("Metal2", track["low"], y0, track["high"], y1, track["net"])
 
 for net, x, y in landings:
     spine = min((s for s in spines if s["net"] == net), key=lambda s: abs(s["x"] - x))
@@ -400,6 +501,12 @@ for net, x, y in landings:
     if abs(spine["x"] - x) > 1e-6:
         rect("Metal4", min(x, spine["x"]) - 0.6, y - 0.6, max(x, spine["x"]) + 0.6, y + 0.6, net)
     cuts("Via3", spine["x"] - spine["width"] / 2, y - 0.6, spine["x"] + spine["width"] / 2, y + 0.6, 0.05)
+
+# the spines of a pair run over the same height
+for spine in spines:
+    mates = [s for s in spines if s["net"] == partner.get(spine["net"]) and s["ys"]]
+    if spine["ys"] and mates:
+        spine["ys"] = spine["ys"] + [y for mate in mates for y in mate["ys"]]
 
 whole = top.dbbox()
 bottom, ceiling = whole.bottom - 1.0, whole.top + 1.0
