@@ -32,7 +32,10 @@ vclk      clk_src  0        pulse({vdd} 0 3n 50p 50p 9.95n 20n)
 rclk      clk_src  clk      50
 xstb      stb      clk      vdd  0  sg13g2_inv_2
 
-vrst      rst_src  0        pulse({vdd} 0 2n 50p 50p 1.45n 20n)
+* The reset switches open 1 ns before the strobe and close 3.4 ns after it, as late as the channel's
+* own closing at slow_hot (reset_ns of comp_decision.sp), so the comparator decides before its inputs
+* are reset, as in the channel.
+vrst      rst_src  0        pulse({vdd} 0 2n 50p 50p 4.4n 20n)
 rrst      rst_src  rst_in   50
 xrst      hold     rst_in   vdd  0  sg13g2_inv_1
 

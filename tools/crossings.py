@@ -5,7 +5,7 @@
 """Run each block's shortest bench at the corners of tools/crossings.toml and write doc/crossings.rst.
 
 These are design runs on the schematic, outside sign-off: template at codes 0 and 7, mult_ac, az_step,
-window_gain, the comparator's decision and bit_noise at 20 mV.
+window_gain, the comparator's decision against the channel's own reset, and bit_noise at 20 mV.
 """
 import argparse
 import concurrent.futures
@@ -79,6 +79,7 @@ def rows():
 
 ROWS = rows()
 DECISION_BUDGET_NS = 2  # the comparator's share of the bit period in the timing budget
+RESET_MARGIN_NS = 0.5   # decision at 1 mV to the first closing of az, azc or rst: 3 regeneration time constants at 1.08 V
 
 
 def within(row, value):
@@ -100,8 +101,10 @@ COLUMNS = [
     ("az_step", "az residue, %", lambda r: f"{r['az_step']['residue_pct']:.3f}", lambda r: within("az_settling", r["az_step"]["residue_pct"])),
     ("window_gain", "window gain", lambda r: f"{r['window_gain']['window_gain']:.2f}",
      lambda r: within("window_growth", r["window_gain"]["window_gain"])),
-    ("comp_decision", "decision at 1 mV, ns; correct of 4", lambda r: f"{r['comp_decision']['decision_ns']:.2f}; {r['comp_decision']['correct']:.0f}",
-     lambda r: r["comp_decision"]["decision_ns"] <= DECISION_BUDGET_NS and r["comp_decision"]["correct"] == 4),
+    ("comp_decision", "decision at 1 mV, reset after the strobe, ns; correct of 4",
+     lambda r: f"{r['comp_decision']['decision_ns']:.2f}, {r['comp_decision']['reset_ns']:.2f}; {r['comp_decision']['correct']:.0f}",
+     lambda r: r["comp_decision"]["decision_ns"] <= DECISION_BUDGET_NS and r["comp_decision"]["correct"] == 4
+     and r["comp_decision"]["margin_ns"] >= RESET_MARGIN_NS),
     ("bit_noise", "snr at 20 mV", lambda r: f"{r['bit_noise']['snr']:.2f}", lambda r: within("snr_20mv", r["bit_noise"]["snr"])),
 ]
 BENCHES = ["template0", "template7", "mult_ac", "az_step", "window_gain", "comp_decision", "bit_noise"]
@@ -127,7 +130,8 @@ def write_table(corners, results):
         "Each block's shortest bench was run once on the schematic, outside sign-off, at corners that cross",
         "the specification's ranges (tools/crossings.toml). The table gives the figures of those runs; a",
         "figure outside the bound of its row (template_peak, mult_bw, az_settling, window_growth, the",
-        f"comparator's {DECISION_BUDGET_NS} ns decision budget, snr at 20 mV) is marked miss.",
+        f"comparator's {DECISION_BUDGET_NS} ns decision budget and its decision {RESET_MARGIN_NS} ns ahead of the reset,",
+        "snr at 20 mV) is marked miss.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
