@@ -33,13 +33,13 @@ xpre_dn  dn     stb    vdd    vdd  sg13_lv_pmos w=1u      l=0.13u ng=1  as=0.34p
 * Bootstrap of dp and dn
 * ----------------------------------------------------------------------------------------------------
 * A delayed copy of the strobe lifts dp and dn as evaluation starts, so they fall further before the
-* latch NMOS conduct, which raises the first-phase gain (offset sigma 1.7 mV instead of 2.5 at typ).
-* dp and dn then peak about 0.5 V above vdd for 0.1 ns (1.85 V at fast_cold). Only the drain junctions
-* of xpre_dp and xpre_dn are forward biased by it, and no gate oxide sees more than 1 V.
+* latch NMOS conduct, which raises the first-phase gain and lowers the offset.
+* The lift is kept small and slow enough that dp and dn peak at most 0.45 V above vdd, so the input
+* pair sees no more than the supply range from drain to source.
 xboot_a  stbd   stb    vdd  vss  sg13g2_inv_1
-xboot_b  boot   stbd   vdd  vss  sg13g2_inv_2
-xcb_p    boot   dp     cap_cmim w=3.16u l=3.16u                                                              $ 15 fF against 20 fF of devices and wire on dp
-xcb_n    boot   dn     cap_cmim w=3.16u l=3.16u                                                              $ as xcb_p
+xboot_b  boot   stbd   vdd  vss  sg13g2_inv_1                                                                $ single drive: the pair already discharges dp and dn during the slower lift, 80 mV off the peak at fast_cold
+xcb_p    boot   dp     cap_cmim w=2.83u l=2.83u                                                              $ 12.5 fF against 20 fF of devices and wire on dp; 15.5 fF with inv_2 reached vdd + 0.54 V at fast_cold
+xcb_n    boot   dn     cap_cmim w=2.83u l=2.83u                                                              $ as xcb_p
 
 * ----------------------------------------------------------------------------------------------------
 * Set-reset latch
