@@ -186,11 +186,23 @@ def _write_received(path, received):
             handle.write(line)
 
 
-def run(params, received, noise=None, code=None, warmup=2, folder=None):
+def _write_binary(path, received):
+    """Per bit, the index of its first sample that is not 0 and the count up to its last one (two
+    big-endian 32-bit words), then those samples as big-endian doubles."""
+    with open(path, "wb") as handle:
+        for row in received:
+            nonzero = np.flatnonzero(row)
+            first, count = (int(nonzero[0]), int(nonzero[-1] - nonzero[0] + 1)) if len(nonzero) else (0, 0)
+            handle.write(np.array([first, count], ">u4").tobytes())
+            handle.write(row[first:first + count].astype(">f8").tobytes())
+
+
+def run(params, received, noise=None, code=None, warmup=2, folder=None, binary=False):
     """Run the model on received port voltages, one row per bit with the warm-up bits included.
 
     noise is the per-bit noise at the comparator pins in volts (zeros by default). With code set, the
-    template stays on that code and the search's choice is ignored.
+    template stays on that code, or follows a sequence of one code a bit, and the search's choice is
+    ignored. binary passes the received samples as doubles rather than text, which long runs need.
     """
     received = np.atleast_2d(np.asarray(received, float))
     _, samples = span(params)
@@ -202,7 +214,10 @@ def run(params, received, noise=None, code=None, warmup=2, folder=None):
         raise MeasurementError(f"{len(noise)} noise values for {bits} bits")
     if not (np.isfinite(received).all() and np.isfinite(noise).all()):
         raise MeasurementError("received samples and noise must be finite")
-    if code is not None and code not in range(CODES):
+    codes = None if code is None or np.ndim(code) == 0 else [int(value) for value in code]
+    if codes is not None and len(codes) != bits:
+        raise MeasurementError(f"{len(codes)} codes for {bits} bits")
+    if any(value not in range(CODES) for value in (codes if codes is not None else [] if code is None else [code])):
         raise MeasurementError(f"code {code} is not a code from 0 to 7")
     if not BINARY.is_file():
         raise MeasurementError(f"{BINARY} is missing: run make model")
@@ -212,15 +227,24 @@ def run(params, received, noise=None, code=None, warmup=2, folder=None):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "params.txt").write_text("\n".join(_scalar_lines(params)) + "\n")
         (folder / "template.txt").write_text("\n".join(repr(float(value)) for value in params.template) + "\n")
-        _write_received(folder / "received.txt", received)
+        if binary:
+            path = folder / "received.bin"
+            _write_binary(path, received)
+        else:
+            path = folder / "received.txt"
+            _write_received(path, received)
         (folder / "noise.txt").write_text("\n".join(repr(float(value)) for value in noise) + "\n")
         output = folder / "output.txt"
         output.unlink(missing_ok=True)
 
         command = [str(BINARY), f"+params={folder / 'params.txt'}", f"+template={folder / 'template.txt'}",
-                   f"+received={folder / 'received.txt'}", f"+noise={folder / 'noise.txt'}", f"+output={output}",
-                   f"+warmup={int(warmup)}"]
-        if code is not None:
+                   f"+received={path}", f"+noise={folder / 'noise.txt'}", f"+output={output}", f"+warmup={int(warmup)}"]
+        if binary:
+            command.append("+binary")
+        if codes is not None:
+            (folder / "codes.txt").write_text("\n".join(map(str, codes)) + "\n")
+            command.append(f"+codes={folder / 'codes.txt'}")
+        elif code is not None:
             command.append(f"+code={int(code)}")
         done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
         (folder / "model.log").write_text(done.stdout + done.stderr)

@@ -39,6 +39,7 @@ module dolir_model;
     logic       locked;
     logic       dout;
     real        received [SAMPLES];
+    logic [63:0] words [SAMPLES];
     real        x [SAMPLES];
     real        i_f [SAMPLES];
     real        corr;
@@ -155,6 +156,35 @@ module dolir_model;
     // Files
     // ------------------------------------------------------------------------------------------------
 
+    // Samples of the next bit into received[]: one text line, or with +binary the bit's first sample
+    // that is not 0 and their count (two big-endian 32-bit words) and that many big-endian doubles,
+    // the span's other samples being 0. 0 at the end of the file.
+    function automatic bit read_bit(int handle, bit binary, string path, int bit_index);
+        string       line;
+        int          count, first, length;
+        logic [63:0] header [1];
+        if (binary) begin
+            count = $fread(header, handle, 0, 1);
+            if (count == 0) return 1'b0;
+            first  = int'(header[0][63:32]);
+            length = int'(header[0][31:0]);
+            if (count != 8 || first < 0 || length < 0 || first + length > span_samples)
+                $fatal(1, "dolir_model: %s: bit %0d: its samples lie outside the span of %0d", path, bit_index, span_samples);
+            if (length > 0 && $fread(words, handle, first, length) != 8 * length)
+                $fatal(1, "dolir_model: %s: bit %0d has fewer samples than its count of %0d", path, bit_index, length);
+            for (int index = 0; index < span_samples; index++)
+                received[index] = index >= first && index < first + length ? $bitstoreal(words[index]) : 0.0;
+            return 1'b1;
+        end
+        if ($fgets(line, handle) == 0) return 1'b0;
+        count = split_received(line);
+        if (count < 0) $fatal(1, "dolir_model: %s: bit %0d: a sample is not a number", path, bit_index);
+        if (count != span_samples)
+            $fatal(1, "dolir_model: %s: bit %0d has %0d samples, the span has %0d", path, bit_index, count, span_samples);
+        return 1'b1;
+    endfunction
+
+
     function automatic int open_file(string path, string mode, string what);
         int handle = $fopen(path, mode);
         if (handle == 0) $fatal(1, "dolir_model: can't open the %s file %s", what, path);
@@ -253,8 +283,9 @@ module dolir_model;
     // ------------------------------------------------------------------------------------------------
 
     initial begin
-        string params_path, template_path, received_path, noise_path, output_path, line, text;
-        int    received_file, noise_file, output_file, count, warmup, fixed_code, delay_ps, bit_index;
+        string params_path, template_path, received_path, noise_path, output_path, codes_path, line, text;
+        int    received_file, noise_file, output_file, codes_file, warmup, fixed_code, delay_ps, bit_index;
+        bit    binary;
         logic  bit_locked;
         real   bit_corr;
 
@@ -267,26 +298,32 @@ module dolir_model;
         fixed_code = -1;
         if ($value$plusargs("warmup=%s", text)) warmup = whole(text, "+warmup", 1 << 30);
         if ($value$plusargs("code=%s", text)) fixed_code = whole(text, "+code", CODES - 1);
-        if (warmup == 0 && fixed_code < 0) $fatal(1, "dolir_model: the search needs a warm-up bit for its reset");
+        binary     = $test$plusargs("binary");
+        codes_file = 0;
+        if ($value$plusargs("codes=%s", codes_path)) begin
+            if (fixed_code >= 0) $fatal(1, "dolir_model: give +code or +codes, not both");
+            codes_file = open_file(codes_path, "r", "code");
+        end
+        if (warmup == 0 && fixed_code < 0 && codes_file == 0) $fatal(1, "dolir_model: the search needs a warm-up bit for its reset");
 
         read_parameters(params_path);
         read_template(template_path);
         set_span();
-        received_file = open_file(received_path, "r", "received");
+        received_file = open_file(received_path, binary ? "rb" : "r", "received");
         noise_file    = open_file(noise_path, "r", "noise");
         output_file   = open_file(output_path, "w", "output");
 
         // The search is held in reset for the warm-up bits and released 5 ns before the next
         // rising edge, as in the link bench. The code of a bit is the one at its rising edge.
         rst_n = warmup == 0;
-        for (bit_index = 0; $fgets(line, received_file) != 0; bit_index++) begin
-            count = split_received(line);
-            if (count < 0) $fatal(1, "dolir_model: %s: bit %0d: a sample is not a number", received_path, bit_index);
-            if (count != span_samples)
-                $fatal(1, "dolir_model: %s: bit %0d has %0d samples, the span has %0d", received_path, bit_index, count, span_samples);
+        for (bit_index = 0; read_bit(received_file, binary, received_path, bit_index); bit_index++) begin
             if ($fgets(line, noise_file) == 0) $fatal(1, "dolir_model: %s: no noise for bit %0d", noise_path, bit_index);
             noise_n    = number(trim(line), $sformatf("%s: bit %0d", noise_path, bit_index));
             code       = fixed_code >= 0 ? 3'(fixed_code) : search_code;
+            if (codes_file != 0) begin
+                if ($fgets(line, codes_file) == 0) $fatal(1, "dolir_model: %s: no code for bit %0d", codes_path, bit_index);
+                code = 3'(whole(trim(line), $sformatf("code of bit %0d", bit_index), CODES - 1));
+            end
             bit_locked = locked;
             delay_ps   = strobe_ps(32'(code));
 
@@ -313,6 +350,11 @@ module dolir_model;
         if (bit_index == 0) $fatal(1, "dolir_model: %s holds no bits", received_path);
         while ($fgets(line, noise_file) != 0)
             if (trim(line) != "") $fatal(1, "dolir_model: %s has more values than %s has bits", noise_path, received_path);
+        if (codes_file != 0) begin
+            while ($fgets(line, codes_file) != 0)
+                if (trim(line) != "") $fatal(1, "dolir_model: %s has more codes than %s has bits", codes_path, received_path);
+            $fclose(codes_file);
+        end
         $fclose(received_file);
         $fclose(noise_file);
         $fclose(output_file);

@@ -85,6 +85,39 @@ def test_model_refuses_a_short_received_line(typ, tmp_path):
     assert done.returncode != 0 and "samples" in done.stdout + done.stderr
 
 
+def test_binary_received_matches_text(typ, tmp_path):
+    received = model.monocycle_train(typ, [1, -1, 0, 1], 0.02, 0.4 * typ.step_s)
+    text = model.run(typ, received, code=5, warmup=1, folder=tmp_path / "text")
+    binary = model.run(typ, received, code=5, warmup=1, folder=tmp_path / "binary", binary=True)
+    # text carries seven digits a sample
+    assert binary.corr_v == pytest.approx(text.corr_v, rel=1e-6) and np.array_equal(text.dout, binary.dout)
+
+
+def test_model_refuses_a_short_binary_bit(typ, tmp_path):
+    model.run(typ, model.monocycle_train(typ, [1, -1], 0.02), code=5, warmup=0, folder=tmp_path, binary=True)
+    path = tmp_path / "received.bin"
+    path.write_bytes(path.read_bytes()[:-8])
+    arguments = [f"+{name}={tmp_path / (name + '.txt')}" for name in ("params", "template", "noise")]
+    done = subprocess.run([str(model.BINARY), *arguments, f"+received={path}", "+binary", f"+output={tmp_path / 'output.txt'}",
+                           "+code=5"], capture_output=True, text=True)
+    assert done.returncode != 0 and "samples" in done.stdout + done.stderr
+
+
+def test_codes_of_each_bit_match_runs_on_one_code(typ, tmp_path):
+    received = np.vstack([model.monocycle_train(typ, [1], 0.02, code=2), model.monocycle_train(typ, [-1], 0.01, code=6)])
+    both = model.run(typ, np.vstack([np.zeros(received.shape[1]), received]), code=[5, 2, 6], warmup=1, folder=tmp_path)
+    assert list(both.code) == [5, 2, 6]
+    for row, code, corr in zip(received, (2, 6), both.corr_v[1:]):
+        previous = np.vstack([np.zeros(received.shape[1]), row])
+        alone = model.run(typ, previous, code=code, warmup=1).corr_v[1]
+        assert corr == pytest.approx(alone, abs=abs(typ.az_residue) * 0.03)
+
+
+def test_a_code_list_of_the_wrong_length_is_refused(typ):
+    with pytest.raises(MeasurementError, match="codes for"):
+        model.run(typ, model.monocycle_train(typ, [1, -1], 0.02), code=[5], warmup=1)
+
+
 # ----------------------------------------------------------------------------------------------------
 # Known answers
 # ----------------------------------------------------------------------------------------------------
