@@ -1,9 +1,10 @@
-model_channel: channel at rx_code for the model's block run and its transistor reference
+model_channel: channel for the model's block runs and its transistor reference
 * ----------------------------------------------------------------------------------------------------
-* model_channel.sp: channel at a fixed code, RF and charge from files
+* model_channel.sp: channel with RF, charge and code from files
 * ----------------------------------------------------------------------------------------------------
-* Run by python3 -m dolir.model_bench, which writes rf_source.spice and injection.spice into the run
-* folder and adds the transient. The injected charge is the bench's instrument, never part of a cell.
+* Run by python3 -m dolir.model_bench, which writes rf_source.spice, injection.spice and
+* code_source.spice (the code of each bit) into the run folder and adds the transient. The injected
+* charge is the bench's instrument, never part of a cell.
 
 .include ../cells/bias.spice
 .include ../cells/tgen.spice
@@ -15,13 +16,11 @@ model_channel: channel at rx_code for the model's block run and its transistor r
 .include ../cells/channel.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include rf_source.spice
+.include code_source.spice
 .include injection.spice
 
-.param vdd=1.2 rx_code=5
+.param vdd=1.2
 .param period=20n clock_delay=2n
-.param code_bit0={vdd * (1 - (rx_code - 2 * floor(rx_code / 2)))}
-.param code_bit1={vdd * (1 - (floor(rx_code / 2) - 2 * floor(rx_code / 4)))}
-.param code_bit2={vdd * (1 - floor(rx_code / 4))}
 
 * ----------------------------------------------------------------------------------------------------
 * Supply, reference current, clock and code
@@ -31,9 +30,6 @@ vdd        vdd      0        {vdd}
 iref       vdd      iref     20u
 vclock     clock_source 0    pulse(0 {vdd} {clock_delay} 50p 50p {period/2 - 50p} {period})
 rclock     clock_source clk  50
-vcode0     code0_n  0        {code_bit0}
-vcode1     code1_n  0        {code_bit1}
-vcode2     code2_n  0        {code_bit2}
 xcode0     code0    code0_n  vdd 0    sg13g2_inv_1
 xcode1     code1    code1_n  vdd 0    sg13g2_inv_1
 xcode2     code2    code2_n  vdd 0    sg13g2_inv_1

@@ -2,10 +2,10 @@ model_mult: multiplier block with its template, short-circuit outputs, received 
 * ----------------------------------------------------------------------------------------------------
 * model_mult.sp: tgen and core, az and rst held, charge per bit at the outputs
 * ----------------------------------------------------------------------------------------------------
-* Run by python3 -m dolir.model_bench, which writes rf_source.spice into the run folder and adds the
-* transient. tgen is loaded as in the channel (core, phases, wire loads); az and rst are held closed,
-* so each integration node sits at its own rest level, and 1 uF returns it to ground through an
-* ammeter for the short-circuit current.
+* Run by python3 -m dolir.model_bench, which writes rf_source.spice and code_source.spice (the code
+* of each bit) into the run folder and adds the transient. tgen is loaded as in the channel (core,
+* phases, wire loads); az and rst are held closed, so each integration node sits at its own rest
+* level, and 1 uF returns it to ground through an ammeter for the short-circuit current.
 
 .include ../cells/bias.spice
 .include ../cells/tgen.spice
@@ -16,12 +16,10 @@ model_mult: multiplier block with its template, short-circuit outputs, received 
 .include ../cells/core.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include rf_source.spice
+.include code_source.spice
 
-.param vdd=1.2 rx_code=5
+.param vdd=1.2
 .param period=20n clock_delay=2n
-.param code_bit0={vdd * (1 - (rx_code - 2 * floor(rx_code / 2)))}
-.param code_bit1={vdd * (1 - (floor(rx_code / 2) - 2 * floor(rx_code / 4)))}
-.param code_bit2={vdd * (1 - floor(rx_code / 4))}
 
 * ----------------------------------------------------------------------------------------------------
 * Supply, bias, clock and code
@@ -32,9 +30,6 @@ iref       vdd      iref     20u
 xbias      iref vxt vyr vbp vcmp vdd 0                               bias
 vclock     clock_source 0    pulse(0 {vdd} {clock_delay} 50p 50p {period/2 - 50p} {period})
 rclock     clock_source clk  50
-vcode0     code0_n  0        {code_bit0}
-vcode1     code1_n  0        {code_bit1}
-vcode2     code2_n  0        {code_bit2}
 xcode0     code0    code0_n  vdd 0    sg13g2_inv_1
 xcode1     code1    code1_n  vdd 0    sg13g2_inv_1
 xcode2     code2    code2_n  vdd 0    sg13g2_inv_1

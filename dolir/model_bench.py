@@ -3,13 +3,16 @@
 # ----------------------------------------------------------------------------------------------------
 """Model bench of the dolir channel.
 
-Block runs at the corner give the model's parameters: the template bench at rx_code and a neighbour
-(centre and delay step), model_gain (the multiplier's G(x) over a held template, and its pole),
-model_mult (the delay of the received pulse to the multiplication, fitted to the multiplier's charge at
-three placements), and model_channel with charge injected on the integration nodes (capacitance,
-growth and window, offset and az residue, and the template at the triode drains in a quiet bit). A
-short transistor run of model_channel then takes received monocycles of +/-10 and +/-20 mV within one
-delay step of the centre, and the model runs the same bits at the same code. Prints corr_error_pct, the worst error of the model's outp - outn at the strobe.
+Block runs at the corner give the model's parameters: quiet bits of model_mult at rx_code, its
+neighbour and a check code (template centres and delay step), model_gain (the multiplier's G(x) over a
+held template, and its pole), model_mult with received pulses (the delay of the received pulse to the
+multiplication, fitted to the multiplier's charge at three placements), and model_channel with charge
+injected on the integration nodes (capacitance, growth and window, offset and az residue, and the
+template at the triode drains in a quiet bit). The same channel run then takes received monocycles of
++/-10 and +/-20 mV within one delay step of the centre at rx_code, and three more at the check code on
+rx_code's other side, where the model places the template by its straight bank. The model runs the
+same bits at the same codes. Prints corr_error_pct, the worst error of the model's outp - outn at the
+strobe.
 """
 import argparse
 import sys
@@ -28,8 +31,9 @@ CODES = link.CODES
 TABLE_STEP = 5e-12
 MAX_STEP = 20e-12
 
-# the model's template grid, s
+# the model's template grid, and the grid on which a template's centre is found, s
 TEMPLATE_SAMPLE = 1e-12
+CENTRE_STEP = 0.1e-12
 
 # received peak (V) in the multiplier run, and the span of each bit over which its charge is taken
 MULT_PEAK = 0.02
@@ -44,8 +48,16 @@ CHARGE = 4e-15
 CHARGE_BASE = 40e-12
 CHARGE_TIMES = (-0.25e-9, 0.0, 0.25e-9)
 
-# reference bits after one quiet bit: peak at the port (mV), placement in delay steps
+# reference bits at rx_code, then at the check code: peak at the port (mV), placement in delay steps.
+# The check bits lie from one step early to the centre, about the correlation's peak (the received
+# pulse meets the template some 10 ps late, through the multiplier's pole), where a template placed
+# 1 ps off moves a bit by at most about 2 %, against about 7 % one step late.
 REFERENCE = ((20, 0.0), (-20, 1.0), (10, -1.0), (-10, 0.0), (20, -0.5), (-10, 0.5), (10, 1.0), (-20, -1.0))
+CHECK = ((-20, 0.0), (10, -0.5), (-10, -1.0))
+
+# A code changes this long after the rising edge of the bit before, while the clock is high and the
+# bank node low, so a capacitor switched in or out carries no charge.
+CODE_CHANGE = 5e-9
 
 
 def clock_rise(bit):
@@ -54,18 +66,37 @@ def clock_rise(bit):
 
 
 # ----------------------------------------------------------------------------------------------------
-# Template: drains of the RF triodes, centre and delay step
+# Template: drains of the RF triodes in quiet bits, centre and delay step
 # ----------------------------------------------------------------------------------------------------
 
-def template_run(setting, rx_code):
-    """Template centre of rx_code after the clock edge, as the link places pulses, and the delay step."""
+def bank_codes(rx_code):
+    """rx_code's neighbour, which sets the delay step with it, and the check code on the other side of
+    rx_code (two codes in from a bank end)."""
     neighbour = rx_code - 1 if rx_code == CODES - 1 else rx_code + 1
-    centres = link.template_centres(setting, (neighbour, rx_code))
-    low, high = min(centres), max(centres)
-    step = (centres[high] - centres[low]) / (high - low)
+    check = 2 * rx_code - neighbour
+    return neighbour, check if check in range(CODES) else 2 * neighbour - rx_code
+
+
+def template_run(setting, vdd, rx_code, others=()):
+    """Template centre after the clock edge of rx_code, its neighbour and `others`, from one quiet bit
+    of the multiplier block at each code after a warm-up bit, and the delay step.
+
+    The centre is where a received monocycle correlates best with the template at the drains of the
+    RF triodes. At the bench's maximum step of 20 ps tgen's template comes about 4 ps later than in the
+    template bench's run at 2 ps (1.3789 against 1.3749 ns at typ), so the bits are placed about the
+    template of the channel runs that they are compared in.
+    """
+    neighbour, _ = bank_codes(rx_code)
+    codes = [rx_code, neighbour, *(code for code in others if code not in (rx_code, neighbour))]
+    write_sources(setting.folder, vdd, [rx_code, *codes])
+    spice.run(setting, "placement", [*spice.deck_body(ROOT / "benches/model_mult.sp"), *mult_control(1 + len(codes), "placement")],
+              minutes=10)
+    grid, rows = mult_bits(setting, vdd, "placement", 1 + len(codes))
+    centres = {code: correlation.centre(grid, template, link.PULSE_SIGMA, CENTRE_STEP) for code, (_, template) in zip(codes, rows[1:])}
+    step = (centres[neighbour] - centres[rx_code]) / (neighbour - rx_code)
     if step <= 0:
         raise MeasurementError(f"the delay step at code {rx_code} is {step * 1e12:.1f} ps, not positive")
-    return centres[rx_code], step
+    return centres, step
 
 
 # ----------------------------------------------------------------------------------------------------
@@ -112,11 +143,34 @@ def gain_run(setting):
 # Multiplier block: template in place, and the delay of the received pulse
 # ----------------------------------------------------------------------------------------------------
 
-def mult_control(bits_run):
-    stop = CLOCK_DELAY + bits_run * PERIOD
-    return [".control", "set num_threads=1", f"tran {TABLE_STEP:g} {stop:g} 0 {MAX_STEP:g}",
+def stop_time(bits_run):
+    """End of a run, a quarter period into its last bit: past the strobe and the template at every corner."""
+    return CLOCK_DELAY + (bits_run - 1) * PERIOD + PERIOD / 4
+
+
+def mult_control(bits_run, table="mult"):
+    return [".control", "set num_threads=1", f"tran {TABLE_STEP:g} {stop_time(bits_run):g} 0 {MAX_STEP:g}",
             "let current = i(vsb) - i(vsa)", "let drain = v(xcore.xmult.s1) - v(xcore.xmult.s2)",
-            "linearize v(clk) current drain", "set wr_singlescale", "wrdata mult.txt v(clk) current drain", ".endc"]
+            "linearize v(clk) current drain", "set wr_singlescale", f"wrdata {table}.txt v(clk) current drain", ".endc"]
+
+
+def template_grid():
+    """Times after the clock edge of the model's template samples."""
+    return MULT_SPAN[0] + np.arange(round((MULT_SPAN[1] - MULT_SPAN[0]) / TEMPLATE_SAMPLE)) * TEMPLATE_SAMPLE
+
+
+def mult_bits(setting, vdd, table, count):
+    """The template grid, and for each of `count` bits of a multiplier run the charge of its output
+    current over MULT_SPAN and its drain template on the grid."""
+    time, clock, current, drain = read_table(setting.folder / f"{table}.txt", 4)
+    clocks = bits.crossings(time, clock, vdd / 2, rising=True)
+    if len(clocks) < count:
+        raise MeasurementError(f"{len(clocks)} rising clock edges in {table}.txt, {count} bits expected")
+    grid, rows = template_grid(), []
+    for edge in clocks[:count]:
+        inside = (time > edge + MULT_SPAN[0]) & (time < edge + MULT_SPAN[1])
+        rows.append((float(np.trapezoid(current[inside], time[inside])), np.interp(edge + grid, time, drain)))
+    return grid, rows
 
 
 def pulse_response(grid, pole, sample):
@@ -151,45 +205,46 @@ def fit_delay(time, drain, gain, pole, moments, peak, charges):
     return float(delays[best]), modelled(delays[best])
 
 
-def mult_run(setting, vdd, centre, step, gain, pole):
+def mult_run(setting, vdd, rx_code, centre, step, gain, pole):
     """The fitted delay of the received pulse, from the multiplier block and its template in a quiet bit."""
     placements = (-1.0, 0.0, 1.0)
     pulses = [(2 + index, MULT_PEAK, centre + shift * step) for index, shift in enumerate(placements)]
-    write_sources(setting.folder, pulses=pulses)
     count = 2 + len(placements)
+    write_sources(setting.folder, vdd, [rx_code] * count, pulses=pulses)
     spice.run(setting, "mult", [*spice.deck_body(ROOT / "benches/model_mult.sp"), *mult_control(count)], minutes=10)
-    time, clock, current, drain = read_table(setting.folder / "mult.txt", 4)
-    clocks = bits.crossings(time, clock, vdd / 2, rising=True)
-    if len(clocks) < count:
-        raise MeasurementError(f"{len(clocks)} rising clock edges in the multiplier run, {count} bits expected")
-    charge = []
-    for bit in range(count):
-        inside = (time > clocks[bit] + MULT_SPAN[0]) & (time < clocks[bit] + MULT_SPAN[1])
-        charge.append(np.trapezoid(current[inside], time[inside]))
-    charges = np.array(charge[2:]) - charge[1]
-
-    quiet = (time > clocks[1]) & (time < clocks[1] + PERIOD / 2)
-    grid = MULT_SPAN[0] + np.arange(round((MULT_SPAN[1] - MULT_SPAN[0]) / TEMPLATE_SAMPLE)) * TEMPLATE_SAMPLE
-    template = np.interp(grid, time[quiet] - clocks[1], drain[quiet])
+    grid, rows = mult_bits(setting, vdd, "mult", count)
+    quiet_charge, template = rows[1]
+    charges = np.array([charge for charge, _ in rows[2:]]) - quiet_charge
     delay, modelled = fit_delay(grid, template, gain, pole, [centre + shift * step for shift in placements], MULT_PEAK, charges)
     return delay, charges, modelled
 
 
 # ----------------------------------------------------------------------------------------------------
-# Channel runs: injected charge, and the reference bits
+# Channel run: injected charge, then the reference bits
 # ----------------------------------------------------------------------------------------------------
 
 def channel_control(bits_run):
-    stop = CLOCK_DELAY + bits_run * PERIOD
-    return [".control", "set num_threads=1", f"tran {TABLE_STEP:g} {stop:g} 0 {MAX_STEP:g}",
+    return [".control", "set num_threads=1", f"tran {TABLE_STEP:g} {stop_time(bits_run):g} 0 {MAX_STEP:g}",
             "let drain = v(xchannel.xcore.xmult.s1) - v(xchannel.xcore.xmult.s2)",
             "linearize v(clk) v(xchannel.rst) v(xchannel.stb) v(xchannel.outp) v(xchannel.outn) drain", "set wr_singlescale",
             "wrdata channel.txt v(clk) v(xchannel.rst) v(xchannel.stb) v(xchannel.outp)-v(xchannel.outn) drain", ".endc"]
 
 
-def write_sources(folder, pulses=(), charges=()):
-    """rf_source.spice: monocycles (bit, peak V at the port, time after the clock edge); injection.spice:
-    triangles of differential charge (bit, coulomb, time after the clock edge) sunk from ia, fed to ib."""
+def write_sources(folder, vdd, codes, pulses=(), charges=()):
+    """code_source.spice: the code of each bit; rf_source.spice: monocycles (bit, peak V at the port, time
+    after the clock edge); injection.spice: triangles of differential charge (bit, coulomb, time after
+    the clock edge) sunk from ia, fed to ib."""
+    sources = ["* code_source.spice: generated by dolir/model_bench.py, the code of each bit"]
+    for place in range(3):
+        levels = [vdd * (1 - ((code >> place) & 1)) for code in codes]
+        points = [(0.0, levels[0])]
+        for bit in range(1, len(codes)):
+            if levels[bit] != levels[bit - 1]:
+                change = clock_rise(bit - 1) + CODE_CHANGE
+                points += [(change, levels[bit - 1]), (change + CLOCK_EDGE, levels[bit])]
+        sources.append(f"vcode{place} code{place}_n 0 pwl(" + " ".join(f"{moment:.6e} {value:g}" for moment, value in points) + ")")
+    (folder / "code_source.spice").write_text("\n".join(sources) + "\n")
+
     points = [(0.0, 0.0)]
     span = np.arange(-link.PULSE_SPAN, link.PULSE_SPAN + link.PULSE_STEP / 2, link.PULSE_STEP)
     for bit, peak, moment in pulses:
@@ -229,13 +284,21 @@ def strobe_values(setting, vdd, count):
     return rows
 
 
-def charge_run(setting, vdd, centre):
-    """Capacitance and growth from charge at three times about the centre; window, offset and residue."""
+def channel_run(setting, vdd, rx_code, centre, pulses=()):
+    """Capacitance and growth from charge at three times about the centre; window, offset and residue;
+    then outp - outn at the strobe of each received pulse (code, peak V at the port, time after the
+    clock edge), on transistors.
+
+    A warm-up bit, a quiet bit and the charge bits run at rx_code. The bit after the last charge is
+    quiet, for the residue, and the pulses follow.
+    """
     charges = [(2 + index, CHARGE, centre + moment) for index, moment in enumerate(CHARGE_TIMES)]
-    write_sources(setting.folder, charges=charges)
-    count = 3 + len(CHARGE_TIMES)
-    spice.run(setting, "charge", [*spice.deck_body(ROOT / "benches/model_channel.sp"), *channel_control(count)], minutes=10)
-    rows = strobe_values(setting, vdd, count)
+    first = 3 + len(CHARGE_TIMES)
+    received = [(first + index, peak, moment) for index, (_, peak, moment) in enumerate(pulses)]
+    codes = [rx_code] * first + [code for code, _, _ in pulses]
+    write_sources(setting.folder, vdd, codes, pulses=received, charges=charges)
+    spice.run(setting, "channel", [*spice.deck_body(ROOT / "benches/model_channel.sp"), *channel_control(len(codes))], minutes=15)
+    rows = strobe_values(setting, vdd, len(codes))
     clock, opening, strobe, quiet = rows[1]
     lags, gains = [], []
     for (bit, charge, moment), (edge, _, strobe_edge, value) in zip(charges, rows[2:]):
@@ -245,49 +308,49 @@ def charge_run(setting, vdd, centre):
         lags.append(strobe_edge - (edge + moment))
         gains.append(np.log(response))
     growth, intercept = np.polyfit(lags, gains, 1)
-    residue = (rows[-1][3] - quiet) / (rows[-2][3] - quiet)
+    residue = (rows[first - 1][3] - quiet) / (rows[first - 2][3] - quiet)
 
     # The template as the channel shapes it, in the quiet bit: the swing of the integration nodes
     # reaches tp and tn through the followers' gate-drain capacitance, which the multiplier run lacks.
     time, *_, drain = read_table(setting.folder / "channel.txt", 6)
-    grid = MULT_SPAN[0] + np.arange(round((MULT_SPAN[1] - MULT_SPAN[0]) / TEMPLATE_SAMPLE)) * TEMPLATE_SAMPLE
+    grid = template_grid()
     template = np.interp(clock + grid, time, drain)
-    return grid, template, {"capacitance_f": float(np.exp(-intercept)), "growth_per_s": float(growth), "window_open_s": float(opening - clock),
-            "strobe_s": float(strobe - clock), "offset_v": float(quiet), "az_residue": float(residue)}
-
-
-def reference_run(setting, vdd, centre, step):
-    """outp - outn at the strobe of each reference bit, transistors."""
-    pulses = [(1 + index, peak * 1e-3, centre + shift * step) for index, (peak, shift) in enumerate(REFERENCE)]
-    write_sources(setting.folder, pulses=pulses)
-    count = 1 + len(REFERENCE)
-    spice.run(setting, "reference", [*spice.deck_body(ROOT / "benches/model_channel.sp"), *channel_control(count)], minutes=10)
-    return np.array([row[3] for row in strobe_values(setting, vdd, count)[1:]])
+    integration = {"capacitance_f": float(np.exp(-intercept)), "growth_per_s": float(growth), "window_open_s": float(opening - clock),
+                   "strobe_s": float(strobe - clock), "offset_v": float(quiet), "az_residue": float(residue)}
+    return grid, template, integration, np.array([row[3] for row in rows[first:]])
 
 
 # ----------------------------------------------------------------------------------------------------
 # Parameters and agreement
 # ----------------------------------------------------------------------------------------------------
 
-def parameters(setting, rx_code, vdd):
-    centre, step = template_run(setting, rx_code)
+def parameters(setting, rx_code, vdd, references=()):
+    """The model's parameters from block runs at the corner, the template centre of each code run, and
+    outp - outn at the strobe of each reference bit (code, peak V at the port, placement in delay steps
+    about the centre that the model's straight bank gives that code)."""
+    centres, step = template_run(setting, vdd, rx_code, [code for code, _, _ in references])
+    centre = centres[rx_code]
     g1, g3, pole = gain_run(setting)
-    delay, charges, modelled = mult_run(setting, vdd, centre, step, (g1, g3), pole)
+    delay, charges, modelled = mult_run(setting, vdd, rx_code, centre, step, (g1, g3), pole)
     print(f"multiplier charge at -1, 0, +1 steps: transistors {np.round(charges * 1e15, 3)} fC, "
           f"fit {np.round(modelled * 1e15, 3)} fC, delay {delay * 1e12:.1f} ps")
-    grid, template, integration = charge_run(setting, vdd, centre)
-    return model.ModelParameters(
+    pulses = [(code, peak, centre + (code - rx_code + shift) * step) for code, peak, shift in references]
+    grid, template, integration, values = channel_run(setting, vdd, rx_code, centre, pulses)
+    params = model.ModelParameters(
         sample_s=TEMPLATE_SAMPLE, g1_s_per_v=g1, g3_s_per_v3=g3, pole_hz=pole, delay_s=delay, comp_offset_v=0.0,
         noise_v=0.0, step_s=step, reference_code=rx_code, template_start_s=float(grid[0]), centre_s=centre,
         template=template, **integration)
+    return params, centres, values
 
 
-def model_correlation(params, rx_code, step, folder):
+def model_correlation(params, references, folder):
+    """corr_v of the model for each reference bit, after one silent bit, each at its own code."""
     _, samples = model.span(params)
-    received = np.zeros((1 + len(REFERENCE), samples))
-    for index, (peak, shift) in enumerate(REFERENCE):
-        received[1 + index] = model.monocycle_train(params, [np.sign(peak)], abs(peak) * 1e-3, shift * step, rx_code)[0]
-    result = model.run(params, received, noise=np.zeros(len(received)), code=rx_code, warmup=1, folder=folder)
+    received = np.zeros((1 + len(references), samples))
+    for index, (code, peak, shift) in enumerate(references):
+        received[1 + index] = model.monocycle_train(params, [np.sign(peak)], abs(peak), shift * params.step_s, code)[0]
+    codes = [params.reference_code, *(code for code, _, _ in references)]
+    result = model.run(params, received, noise=np.zeros(len(received)), code=codes, warmup=1, folder=folder)
     return np.asarray(result.corr_v)[1:]
 
 
@@ -311,27 +374,30 @@ def main(argv=None):
     try:
         setting = spice.setting(args.corner, args.dir or ROOT / "build/model_bench" / args.corner, {"rx_code": None})
         vdd, rx_code = float(setting.params["vdd"]), int(float(setting.params["rx_code"]))
-        params = parameters(setting, rx_code, vdd)
+        _, check = bank_codes(rx_code)
+        references = [(rx_code, peak * 1e-3, shift) for peak, shift in REFERENCE] + [(check, peak * 1e-3, shift) for peak, shift in CHECK]
+        params, centres, transistors = parameters(setting, rx_code, vdd, references)
         model.write_parameters(params, setting.folder / "model.params",
                                f"# model.params: generated by python3 -m dolir.model_bench at {setting.corner}")
         if args.params:
             model.write_parameters(params, args.params, f"# {args.params.name}: generated by python3 -m dolir.model_bench "
                                                         f"at {setting.corner}, schematic unless run under signoff")
-        transistors = reference_run(setting, vdd, params.centre_s, params.step_s)
-        modelled = model_correlation(params, rx_code, params.step_s, setting.folder / "model")
+        modelled = model_correlation(params, references, setting.folder / "model")
         error = agreement(modelled, transistors)
     except (MeasurementError, OSError, KeyError, ValueError) as failure:
         print(f"error: {failure}", file=sys.stderr)
         return 1
 
-    print(f"corner {setting.corner}: rx_code {rx_code}, centre {params.centre_s * 1e9:.4f} ns, step {params.step_s * 1e12:.2f} ps")
+    straight = params.centre_s + (check - rx_code) * params.step_s
+    print(f"corner {setting.corner}: rx_code {rx_code}, centre {params.centre_s * 1e9:.4f} ns, step {params.step_s * 1e12:.2f} ps; "
+          f"check code {check}: centre {centres[check] * 1e9:.4f} ns, {straight * 1e9:.4f} ns on the straight bank")
     print(f"g1 {params.g1_s_per_v * 1e3:.3f} mS/V, g3 {params.g3_s_per_v3 * 1e3:.3f} mS/V^3, pole {params.pole_hz / 1e9:.2f} GHz")
     print(f"capacitance {params.capacitance_f * 1e15:.1f} fF, growth {params.growth_per_s / 1e9:.3f} /ns, window "
           f"{params.window_open_s * 1e9:.3f} to {params.strobe_s * 1e9:.3f} ns, offset {params.offset_v * 1e3:.3f} mV, "
           f"residue {params.az_residue:.2e}")
-    print(f"{'peak mV':>8} {'steps':>6} {'transistors mV':>15} {'model mV':>9} {'error %':>8}")
-    for (peak, shift), measured, modelled_value in zip(REFERENCE, transistors, modelled):
-        print(f"{peak:>8} {shift:>6.2f} {measured * 1e3:>15.3f} {modelled_value * 1e3:>9.3f} "
+    print(f"{'code':>4} {'peak mV':>8} {'steps':>6} {'transistors mV':>15} {'model mV':>9} {'error %':>8}")
+    for (code, peak, shift), measured, modelled_value in zip(references, transistors, modelled):
+        print(f"{code:>4} {peak * 1e3:>8.0f} {shift:>6.2f} {measured * 1e3:>15.3f} {modelled_value * 1e3:>9.3f} "
               f"{abs(modelled_value - measured) / abs(measured) * 100:>8.2f}")
     print(f"cpu time {setting.cpu_seconds:.0f} s")
     print(f"corr_error_pct = {error:.6g}")
