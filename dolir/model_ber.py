@@ -3,12 +3,15 @@
 # ----------------------------------------------------------------------------------------------------
 """Bit-error rates of the dolir model at 20 mV peak at the port.
 
-White noise is added at the RF port, and the receiver's own per-bit noise (noise_v) at the comparator
-pins. awgn_loss_db is the Eb/N0 at which the model meets a rate of 1e-3, on the code that the search
-keeps on a noiseless preamble, less that of ideal antipodal signalling. los_ber is the rate at that
-Eb/N0 over fixed-seed LOS channel realisations, where the search chooses the code from each
-realisation's noisy preamble and only the data bits are counted. Prints awgn_loss_db and los_ber;
---sweep instead writes rate against Eb/N0 for both channels to a CSV file.
+The model's parameters come from the model bench's block runs at the corner. Its per-bit noise at the
+comparator pins (noise_v) is an estimate from .noise: the current noise density at the integration
+nodes, taken through the model's own response to charge there over the window, with the comparator's
+noise in RSS. White noise is added at the RF port. awgn_loss_db is the Eb/N0 at which the model meets
+a rate of 1e-3, on the code that the search keeps on a noiseless preamble, less that of ideal antipodal
+signalling. awgn_loss_offset1_db and awgn_loss_offset2_db are the same loss with an input-referred
+offset of 3.4 and 6.8 mV at the port added on the side of the die's own offset. los_ber is the rate at
+the nominal Eb/N0 over fixed-seed LOS channel realisations, where the search chooses the code from each
+realisation's noisy preamble and only the data bits are counted.
 """
 import argparse
 import csv
@@ -17,18 +20,21 @@ import math
 import os
 import sys
 from collections import Counter
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from . import MeasurementError, channel, link, model
+from . import MeasurementError, bit_noise, channel, link, model, model_bench, spice
 
 ROOT = channel.ROOT
 PEAK = 20e-3
 TARGET = 1e-3
 WARMUP = 2
 BATCH = 2500  # bits of one model run
+
+# input-referred offsets at the port, about 1 and 2 sigma of the offset row at typ
+OFFSETS = {"awgn_loss_offset1_db": 3.4e-3, "awgn_loss_offset2_db": 6.8e-3}
 
 # Channel realisation i has seed CHANNEL_SEED + i, and its noise LOS_SEED + i. AWGN run k of every
 # Eb/N0 point has seed AWGN_SEED + k, so the points of a search share their noise and differ in scale.
@@ -74,6 +80,12 @@ def reaching(params, time, codes):
     return (time >= params.window_open_s + shifts.min() - guard) & (time <= params.strobe_s + shifts.max())
 
 
+def noisy_span(params, start, samples, codes):
+    """reaching() as a slice, since its samples are one run; a slice takes noise without a copy."""
+    index = np.flatnonzero(reaching(params, start + params.sample_s * np.arange(samples), codes))
+    return slice(int(index[0]), int(index[-1]) + 1)
+
+
 def signs_of(bits):
     """+1 for a 1 and -1 for a 0, after WARMUP silent bits."""
     return np.concatenate([np.zeros(WARMUP), 2 * np.asarray(bits, float) - 1])
@@ -92,7 +104,7 @@ def kept_code(params, folder):
     preamble, data = link.sent_bits()
     voltage = channel.received(channel.DIRECT, signs_of(preamble + data), PEAK, params.centre_s, *bit_span(params),
                                params.sample_s)
-    result = model.run(params, voltage, code=None, warmup=WARMUP, folder=folder)
+    result = model.run(params, voltage, code=None, warmup=WARMUP, folder=folder, binary=True)
     if not np.asarray(result.locked)[-1]:
         raise MeasurementError("the search did not lock on the noiseless preamble")
     if np.any(decided(result, len(preamble + data))[len(preamble):] != data):
@@ -117,27 +129,49 @@ def gaussian_rate(params, sent, corr):
 
 
 def awgn_point(params, code, ebn0_db, bits, folder):
-    """Counted errors and the Gaussian rate over `bits` random bits on the reference code's centre, with
-    the receiver on `code`.
+    """Counted errors over `bits` random bits on the reference code's centre, with the receiver on
+    `code`, and the bits sent and corr_v of each.
 
     Every run of the model is written to `folder`, over the run before, because the noisy received
-    files take over 10 MB per thousand bits.
+    files take about 20 MB per thousand bits.
     """
     start, samples = bit_span(params, code)
-    inside = reaching(params, start + params.sample_s * np.arange(samples), [code])
+    inside = noisy_span(params, start, samples, [code])
     density = channel.noise_density(channel.monocycle_energy(PEAK), ebn0_db)
     errors, sent_bits, corr = 0, [], []
     for run, first in enumerate(range(0, bits, BATCH)):
         generator = np.random.default_rng(AWGN_SEED + run)
         sent = generator.integers(0, 2, min(BATCH, bits - first))
         voltage = channel.received(channel.DIRECT, signs_of(sent), PEAK, params.centre_s, start, samples, params.sample_s)
-        voltage[:, inside] += channel.port_noise(generator, (len(voltage), inside.sum()), density, params.sample_s)
+        voltage[:, inside] += channel.port_noise(generator, (len(voltage), inside.stop - inside.start), density, params.sample_s)
         pins = generator.standard_normal(len(voltage)) * params.noise_v
-        result = model.run(params, voltage, noise=pins, code=code, warmup=WARMUP, folder=folder)
+        result = model.run(params, voltage, noise=pins, code=code, warmup=WARMUP, folder=folder, binary=True)
         errors += int(np.sum(decided(result, len(sent)) != sent))
         sent_bits.append(sent)
         corr.append(np.asarray(result.corr_v, float)[WARMUP:])
-    return errors, gaussian_rate(params, np.concatenate(sent_bits), np.concatenate(corr))
+    return errors, np.concatenate(sent_bits), np.concatenate(corr)
+
+
+def gaussian_ebn0(params, sent, corr, ebn0_db, target=TARGET):
+    """Eb/N0 at which the Gaussian rate meets `target`, from the bits and corr_v of one AWGN point at
+    ebn0_db. The model is linear in the port voltage, so the port noise's spread of corr_v scales as
+    10^(-Eb/N0 / 20) while the signal and noise_v stay."""
+    groups = []
+    for bit in (0, 1):
+        values = corr[sent == bit] + params.comp_offset_v
+        groups.append(((1 if bit else -1) * float(np.mean(values)), float(np.std(values, ddof=1)), float(np.mean(sent == bit))))
+
+    def rate(value_db):
+        scale = 10 ** (-(value_db - ebn0_db) / 20)
+        return sum(share * float(channel.q_function(mean / math.hypot(spread * scale, params.noise_v))) for mean, spread, share in groups)
+
+    low, high = ebn0_db - 20.0, ebn0_db + 30.0
+    if not rate(low) > target > rate(high):
+        raise MeasurementError(f"the Gaussian rate does not fall through {target:g} between {low:g} and {high:g} dB")
+    while high - low > 1e-3:
+        middle = (low + high) / 2
+        low, high = (middle, high) if rate(middle) > target else (low, middle)
+    return (low + high) / 2
 
 
 def los_errors(params, ebn0_db, realisations, data_bits, folder):
@@ -146,7 +180,7 @@ def los_errors(params, ebn0_db, realisations, data_bits, folder):
     los = channel.read_channel()
     preamble, data = link.sent_bits()
     start, samples = bit_span(params)
-    inside = reaching(params, start + params.sample_s * np.arange(samples), range(model.CODES))
+    inside = noisy_span(params, start, samples, range(model.CODES))
     errors, codes = 0, Counter()
     for index in range(realisations):
         realisation = channel.realise(los, CHANNEL_SEED + index)
@@ -155,9 +189,9 @@ def los_errors(params, ebn0_db, realisations, data_bits, folder):
         voltage = channel.received(realisation, signs_of(preamble + list(sent)), PEAK, params.centre_s, start, samples,
                                    params.sample_s)
         density = channel.noise_density(channel.pulse_energy(realisation, PEAK), ebn0_db)
-        voltage[:, inside] += channel.port_noise(generator, (len(voltage), inside.sum()), density, params.sample_s)
+        voltage[:, inside] += channel.port_noise(generator, (len(voltage), inside.stop - inside.start), density, params.sample_s)
         pins = generator.standard_normal(len(voltage)) * params.noise_v
-        result = model.run(params, voltage, noise=pins, code=None, warmup=WARMUP, folder=folder)
+        result = model.run(params, voltage, noise=pins, code=None, warmup=WARMUP, folder=folder, binary=True)
         errors += int(np.sum(decided(result, len(preamble) + len(sent))[len(preamble):] != sent))
         codes[int(np.asarray(result.code)[-1]) if np.asarray(result.locked)[-1] else "unlocked"] += 1
     return errors, realisations * len(sent), codes
@@ -208,39 +242,71 @@ def search(rate, first_db, step=1.0, most=10, target=TARGET):
 
 
 # ----------------------------------------------------------------------------------------------------
-# Command
+# Figures
 # ----------------------------------------------------------------------------------------------------
 
-def figures(params, folder, budget):
-    """awgn_loss_db and los_ber, with the lines that say how they were found."""
-    code = kept_code(params, folder / "acquire")
-    start, samples = bit_span(params, code)
-    noisy = int(reaching(params, start + params.sample_s * np.arange(samples), [code]).sum())
-    lines = [f"model: noise_v {params.noise_v * 1e3:.3f} mV, reference code {params.reference_code}, code kept on a noiseless "
-             f"preamble {code}, sample {params.sample_s * 1e12:g} ps, {samples} samples a bit, {noisy} of them noisy"]
-
-    ideal = channel.antipodal_ebn0_db(TARGET)
-    gaussian = {}
+def awgn_search(params, code, first_db, budget, folder, label):
+    """Eb/N0 of a counted rate of 1e-3 over AWGN, its lines, and the bits and corr_v of its last point."""
+    gaussian, last = {}, {}
 
     def awgn_rate(ebn0_db):
-        errors, gaussian[ebn0_db] = awgn_point(params, code, ebn0_db, budget.awgn_bits, folder / "awgn")
+        errors, sent, corr = awgn_point(params, code, ebn0_db, budget.awgn_bits, folder / "awgn")
+        gaussian[ebn0_db] = gaussian_rate(params, sent, corr)
+        last.update(ebn0_db=ebn0_db, sent=sent, corr=corr)
         return errors / budget.awgn_bits
 
-    ebn0_db, points = search(awgn_rate, ideal + 1.0)
-    lines.append(f"awgn: {budget.awgn_bits} bits a point, the same noise seeds at every point, ideal {ideal:.3f} dB at {TARGET:g}")
-    lines += [f"awgn: {value:6.2f} dB  {round(rate * budget.awgn_bits):5d} errors  rate {rate:.3e}  gaussian {gaussian[value]:.3e}"
-              for value, rate in points]
+    ebn0_db, points = search(awgn_rate, first_db)
+    lines = [f"{label}: {value:6.2f} dB  {round(rate * budget.awgn_bits):5d} errors  rate {rate:.3e}  gaussian {gaussian[value]:.3e}"
+             for value, rate in points]
     try:
         estimate = f"{crossing(list(gaussian.items())):.3f} dB"
     except MeasurementError:
         estimate = "not straddled by these points"
-    lines.append(f"awgn: {TARGET:g} at {ebn0_db:.3f} dB counted, gaussian {estimate}")
+    lines.append(f"{label}: {TARGET:g} at {ebn0_db:.3f} dB counted, gaussian {estimate}")
+    return ebn0_db, lines, last
 
-    errors, count, codes = los_errors(params, ebn0_db, budget.realisations, budget.los_data_bits, folder / "los")
+
+def with_offset(params, code, offset, folder):
+    """The parameters with an input-referred offset at the port added at the comparator, on the side
+    of the die's own offset, and the gain from the port to the pins of an aligned pulse at `code`."""
+    _, samples = model.span(params)
+    received = np.vstack([np.zeros(samples), model.monocycle_train(params, [1], PEAK, code=code)[0]])
+    corr = model.run(params, received, code=code, warmup=1, folder=folder).corr_v
+    gain = (corr[1] - corr[0]) / PEAK
+    side = -1.0 if params.offset_v < 0 else 1.0
+    return replace(params, comp_offset_v=params.comp_offset_v + side * offset * gain), gain
+
+
+def figures(params, folder, budget):
+    """The losses of the nominal die and with each offset, and los_ber, with the lines that say how they
+    were found."""
+    code = kept_code(params, folder / "acquire")
+    start, samples = bit_span(params, code)
+    noisy = int(reaching(params, start + params.sample_s * np.arange(samples), [code]).sum())
+    ideal = channel.antipodal_ebn0_db(TARGET)
+    lines = [f"model: noise_v {params.noise_v * 1e3:.3f} mV, offset at the pins {params.offset_v * 1e3:.3f} mV, reference code "
+             f"{params.reference_code}, code kept on a noiseless preamble {code}, sample {params.sample_s * 1e12:g} ps, {samples} "
+             f"samples a bit, {noisy} of them noisy",
+             f"awgn: {budget.awgn_bits} bits a point, the same noise seeds at every point, ideal {ideal:.3f} dB at {TARGET:g}"]
+
+    nominal_db, found, last = awgn_search(params, code, ideal + 1.0, budget, folder, "awgn")
+    lines += found
+    values = {"awgn_loss_db": nominal_db - ideal}
+    for name, offset in OFFSETS.items():
+        shifted, gain = with_offset(params, code, offset, folder / "gain")
+        first_db = gaussian_ebn0(shifted, last["sent"], last["corr"], last["ebn0_db"])
+        label = f"awgn, {offset * 1e3:g} mV"
+        lines.append(f"{label}: {shifted.comp_offset_v * 1e3:.3f} mV added at the pins (gain {gain:.3f} from the port), "
+                     f"search from the Gaussian estimate {first_db:.2f} dB")
+        ebn0_db, found, _ = awgn_search(shifted, code, round(first_db, 1), budget, folder, label)
+        lines += found
+        values[name] = ebn0_db - ideal
+
+    errors, count, codes = los_errors(params, nominal_db, budget.realisations, budget.los_data_bits, folder / "los")
     kept = ", ".join(f"{name}: {number}" for name, number in sorted(codes.items(), key=str))
-    lines.append(f"los: {budget.realisations} realisations at {ebn0_db:.3f} dB, {count // budget.realisations} data bits each, "
+    lines.append(f"los: {budget.realisations} realisations at {nominal_db:.3f} dB, {count // budget.realisations} data bits each, "
                  f"{errors} errors of {count}, codes kept ({kept})")
-    return {"awgn_loss_db": ebn0_db - ideal, "los_ber": errors / count}, lines
+    return values | {"los_ber": errors / count}, lines
 
 
 def sweep(params, folder, budget, table):
@@ -248,8 +314,8 @@ def sweep(params, folder, budget, table):
     code = kept_code(params, folder / "acquire")
     rows = []
     for ebn0_db in AWGN_GRID:
-        errors, gaussian = awgn_point(params, code, ebn0_db, budget.awgn_bits, folder / "awgn")
-        rows.append(("awgn", ebn0_db, budget.awgn_bits, errors, gaussian))
+        errors, sent, corr = awgn_point(params, code, ebn0_db, budget.awgn_bits, folder / "awgn")
+        rows.append(("awgn", ebn0_db, budget.awgn_bits, errors, gaussian_rate(params, sent, corr)))
     for ebn0_db in LOS_GRID:
         errors, count, _ = los_errors(params, ebn0_db, budget.realisations, budget.los_data_bits, folder / "los")
         rows.append(("los", ebn0_db, count, errors, None))
@@ -269,32 +335,79 @@ def sweep(params, folder, budget, table):
     return lines
 
 
+# ----------------------------------------------------------------------------------------------------
+# Parameters and command
+# ----------------------------------------------------------------------------------------------------
+
+def window_noise(params, density):
+    """rms at the comparator pins of white differential current of `density` (A/rtHz, one-sided) on the
+    integration nodes, through the model's response to charge there, exp(growth (strobe - t)) / C over
+    the window."""
+    length = params.strobe_s - params.window_open_s
+    growth = params.growth_per_s
+    energy = length if growth == 0 else math.expm1(2 * growth * length) / (2 * growth)
+    return density * math.sqrt(energy / 2) / params.capacitance_f
+
+
+def receiver_noise(setting, params):
+    """Per-bit noise at the comparator pins in V, an estimate from .noise, with its window and
+    comparator shares.
+
+    The differential current density at the integration nodes comes from bit_noise's node_noise run,
+    white over the window's band, and the comparator's noise is added in RSS. The noise that the az
+    loops freeze before the window is left out.
+    """
+    density, _ = bit_noise.node_noise(setting)
+    comparator = bit_noise.comparator_noise(setting) * 1e-3
+    window = window_noise(params, density)
+    return math.hypot(window, comparator), window, comparator
+
+
+def block_parameters(setting):
+    """The model's parameters from the model bench's block runs and the noise estimate, written to
+    model.params in the run folder."""
+    vdd, rx_code = float(setting.params["vdd"]), int(float(setting.params["rx_code"]))
+    params, _, _ = model_bench.parameters(setting, rx_code, vdd)
+    params.noise_v, window, comparator = receiver_noise(setting, params)
+    model.write_parameters(params, setting.folder / "model.params",
+                           f"# model.params: generated by python3 -m dolir.model_ber from block runs at {setting.corner}")
+    return params, [f"noise_v {params.noise_v * 1e3:.3f} mV, an estimate from .noise: window {window * 1e3:.3f} mV, "
+                    f"comparator {comparator * 1e3:.3f} mV"]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--corner", default="typ")
     parser.add_argument("--dir", type=Path)
-    parser.add_argument("--params", type=Path)
+    parser.add_argument("--params", type=Path, help="run the model on this parameter file instead of the block runs")
     parser.add_argument("--sweep", type=Path, metavar="CSV", help="write rate against Eb/N0 to this file instead")
     args = parser.parse_args(argv)
 
-    corner = os.environ.get("SIGNOFF_CORNER", "typ")
-    folder = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else args.dir or ROOT / "build/model_ber" / corner
-    path = (args.params or ROOT / f"tests/cases/model_{corner}.params").resolve()
     started = os.times()
     try:
-        folder.mkdir(parents=True, exist_ok=True)
-        params = model.read_parameters(path)
-        if args.sweep:
-            lines, values = sweep(params, folder, SWEEP, args.sweep), {}
+        if args.params:
+            corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+            folder = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else args.dir or ROOT / "build/model_ber" / corner
+            folder.mkdir(parents=True, exist_ok=True)
+            params, lines = model.read_parameters(args.params), [f"parameters {args.params}"]
         else:
-            values, lines = figures(params, folder, CI)
+            setting = spice.setting(args.corner, args.dir or ROOT / "build/model_ber" / args.corner, {"rx_code": None})
+            corner, folder = setting.corner, setting.folder
+            params, lines = block_parameters(setting)
+            lines.insert(0, f"parameters {folder / 'model.params'}, from block runs in {setting.cpu_seconds:.0f} s of ngspice")
+        if args.sweep:
+            lines, values = lines + sweep(params, folder, SWEEP, args.sweep), {}
+        else:
+            values, found = figures(params, folder, CI)
+            lines += found
     except (MeasurementError, OSError, KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    print(f"corner {corner}: {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}, peak {PEAK * 1e3:g} mV at the port")
+    print(f"corner {corner}: peak {PEAK * 1e3:g} mV at the port")
     print("\n".join(lines))
     ended = os.times()
-    print(f"cpu time {sum(ended[:4]) - sum(started[:4]):.0f} s, the model's runs included")
+    print(f"cpu time {sum(ended[:4]) - sum(started[:4]):.0f} s, the block runs and the model's runs included")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -95,10 +95,44 @@ def test_matched_model_meets_the_antipodal_rate(tmp_path):
     # loss would move it by 35 %.
     assert model.BINARY.is_file(), "the model is needed for this case: run make model"
     params = matched_parameters()
-    errors, gaussian = model_ber.awgn_point(params, params.reference_code, 4.0, 8000, tmp_path)
+    errors, sent, corr = model_ber.awgn_point(params, params.reference_code, 4.0, 8000, tmp_path)
     expected = float(channel.antipodal_ber(4.0))
     assert errors / 8000 == pytest.approx(expected, rel=0.3)
-    assert gaussian == pytest.approx(expected, rel=0.15)
+    assert model_ber.gaussian_rate(params, sent, corr) == pytest.approx(expected, rel=0.15)
+
+
+def test_gaussian_estimate_of_the_matched_model_is_antipodal(tmp_path):
+    # The port noise's spread is taken at 4 dB and scaled to every Eb/N0: the matched model has no
+    # noise of its own, so its 1e-3 falls on the ideal 6.79 dB within the spread's 5 %, about 0.2 dB.
+    assert model.BINARY.is_file(), "the model is needed for this case: run make model"
+    params = matched_parameters()
+    _, sent, corr = model_ber.awgn_point(params, params.reference_code, 4.0, 8000, tmp_path)
+    ideal = channel.antipodal_ebn0_db(1e-3)
+    assert model_ber.gaussian_ebn0(params, sent, corr, 4.0) == pytest.approx(ideal, abs=0.2)
+    # noise_v of half the port noise's spread at 4 dB leaves (2.24 / 3.09)^2 - 1/4 of it for the port
+    noisy = replace(params, noise_v=float(np.std(corr[sent == 1], ddof=1)) / 2)
+    assert model_ber.gaussian_ebn0(noisy, sent, corr, 4.0) == pytest.approx(4.0 + 10 * math.log10(1 / 0.2755), abs=0.3)
+
+
+def test_offset_is_added_on_the_side_of_the_die_own(tmp_path):
+    assert model.BINARY.is_file(), "the model is needed for this case: run make model"
+    params = replace(matched_parameters(), offset_v=-0.5e-3)
+    shifted, gain = model_ber.with_offset(params, params.reference_code, 3.4e-3, tmp_path)
+    aligned = model.run(params, model.monocycle_train(params, [1], 1e-3), code=params.reference_code, warmup=0).corr_v[0]
+    assert gain == pytest.approx((aligned - params.offset_v) / 1e-3, rel=1e-3)
+    assert shifted.comp_offset_v == pytest.approx(-3.4e-3 * gain, rel=1e-6) and gain > 0
+    assert model_ber.with_offset(replace(params, offset_v=0.5e-3), params.reference_code, 3.4e-3, tmp_path)[0].comp_offset_v > 0
+
+
+@pytest.mark.parametrize("growth", [0.0, -0.4e9, 0.2e9])
+def test_window_noise_matches_a_sum_of_sampled_charge(growth):
+    # White current of one-sided density d, sampled every dt, carries d^2 / 2 / dt of variance a
+    # sample; each sample's charge reaches the pins as exp(growth * lag) / C.
+    params = replace(model.read_parameters(CASES / "model_typ.params"), growth_per_s=growth)
+    step = 1e-13
+    lags = (np.arange(round((params.strobe_s - params.window_open_s) / step)) + 0.5) * step
+    summed = np.sqrt(np.sum((np.exp(growth * lags) / params.capacitance_f * step) ** 2) * (30e-12 ** 2 / 2 / step))
+    assert model_ber.window_noise(params, 30e-12) == pytest.approx(summed, rel=1e-4)
 
 
 def test_garbled_parameters_give_no_figure(tmp_path, capsys):
