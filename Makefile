@@ -6,7 +6,7 @@ PYTHON ?= python3
 CORNER ?= typ
 RF_MV  ?= 10
 
-.PHONY: all setup rtl tables link test layout signoff check clean model ber flow model-params
+.PHONY: all setup rtl tables link test layout extracted signoff check clean model ber flow model-params
 
 all: rtl
 
@@ -60,7 +60,13 @@ test: setup rtl model
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
-signoff: setup rtl model layout
+# the project's own netlist of the drawn core: Magic's extraction (core.toml, which signs off on it), each multi-finger
+# device merged into one instance
+extracted: layout
+	signoff extract signoff/core.toml core
+	$(PYTHON) tools/merge_fingers.py build/extracted/core.spice build/extracted/core_own.spice
+
+signoff: setup rtl model extracted
 	bash tools/signoff_all.sh
 
 check: test signoff
