@@ -58,12 +58,19 @@ xl1       l1     tap1   vdl    vdl    0      sg13g2_nand2_1
 xl2       l2     tap2   vdl    vdl    0      sg13g2_nand2_1
 xl3       l3     tap3   vdl    vdl    0      sg13g2_nand2_1
 
-.options method=gear reltol=1e-4
+* ----------------------------------------------------------------------------------------------------
+* time step: 2 ps around the measured second edge, coarse before it
+* ----------------------------------------------------------------------------------------------------
+.param period=20n fine_start=20.9n fine_span=4.1n fine_rate=20g
+.include stepping.inc
+
+* KLU solves a transient of the channel about a fifth faster; decks with .noise keep the default solver
+.options method=gear reltol=1e-4 klu
 .save v(clk) v(tp) v(tn) v(xload.xmult.s1) v(xload.xmult.s2) v(tap0) v(tap1) v(tap2) v(tap3) v(vdd) i(vdd)
 
 .control
 set num_threads=1
-tran 1p 25n 0 2p
+tran 1p 25n 0 50p
 
 * clock edge and taps, at the second edge: the first edge after the operating point comes about
 * 28 ps late, and the steady state is reached from the second on
