@@ -1,12 +1,13 @@
 offset: input-referred correlation offset of one bit, switching-point search
 * ----------------------------------------------------------------------------------------------------
-* offset.sp: one bit of the channel, signed RF amplitude search
+* offset.sp: channel bits, signed RF amplitude search in one transient
 * ----------------------------------------------------------------------------------------------------
-* The second bit is the one measured, because tgen's first edge after the operating point is late.
-* The first run finds the template centre of rx_code with the RF quiet. The pulse is then placed
-* there, and a binary search over its signed amplitude finds where the decision turns. One run is
-* one mismatch sample, kept across alterparam and reset by the seed option of the header, and a
-* probed threshold shift is compared at every trial so that a redraw voids the run.
+* One run is one mismatch sample. Bits 0 and 1 run with the RF quiet and are not decided on: tgen's
+* first edge after the operating point is late, and the operating point leaves the coarse gates low,
+* so the loops settle through the first bit. Bit 1 gives the template centre of rx_code. The control
+* section then acts as the bench's successive-approximation instrument from bit 2 on. It pauses the
+* transient before each falling clock edge, reads the decision, and sets the amplitude of the next
+* bit's pulse, which sits on the centre found in bit 1. Seven decisions cost nine bits.
 
 .include ../cells/bias.spice
 .include ../cells/tgen.spice
@@ -19,7 +20,7 @@ offset: input-referred correlation offset of one bit, switching-point search
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vdd=1.2 rx_code=5
-.param amplitude=0 pulse_time=1n sigma=27p
+.param sigma=27p
 .param period=20n clock_delay=2n
 .param code_bit0={vdd * (1 - (rx_code - 2 * floor(rx_code / 2)))}
 .param code_bit1={vdd * (1 - (floor(rx_code / 2) - 2 * floor(rx_code / 4)))}
@@ -41,10 +42,14 @@ xcode1     code1    code1_n  vdd 0    sg13g2_inv_1
 xcode2     code2    code2_n  vdd 0    sg13g2_inv_1
 
 * ----------------------------------------------------------------------------------------------------
-* RF port: Gaussian monocycle in the second bit, EMF twice the matched amplitude
+* RF port: a Gaussian monocycle each bit, EMF twice the matched amplitude
 * ----------------------------------------------------------------------------------------------------
+* The control section sets the amplitude (V at the port) and the centre (s) of the pulses as DC levels.
 
-brf        rf_source 0       v = {-2 * amplitude * sqrt(exp(1)) / sigma} * (time - {pulse_time}) * exp(-0.5 * ((time - {pulse_time}) / {sigma}) ** 2)
+vamplitude amplitude 0       0
+vcentre    centre   0        0
+brf        rf_source 0       v = {-2 * sqrt(exp(1)) / sigma} * v(amplitude) * (time - v(centre) - {period} * floor((time - v(centre)) / {period} + 0.5))
++                            * exp(-0.5 * ((time - v(centre) - {period} * floor((time - v(centre)) / {period} + 0.5)) / {sigma}) ** 2)
 rrf        rf_source rf      50
 
 * ----------------------------------------------------------------------------------------------------
@@ -54,24 +59,31 @@ rrf        rf_source rf      50
 xchannel   rf clk iref code0 code1 code2 dout doutb vdd 0    channel
 xdoutinv   dout_n   dout     vdd 0    sg13g2_inv_1
 
-.options method=gear reltol=1e-4
-.save v(clk) v(dout) v(xchannel.tp) v(xchannel.tn)
+* KLU solves a transient of the channel about a fifth faster; decks with .noise keep the default solver
+.options method=gear reltol=1e-4 klu
+.save v(dout) v(xchannel.tp) v(xchannel.tn)
 
 .control
 set num_threads=1
 
-* template centre of rx_code, RF quiet; this run is also the search's first trial, at zero amplitude
-tran 20p 28n 0 20p
-let template = v(xchannel.tp) - v(xchannel.tn)
-meas tran lobe_time max_at template from=22n to=28n
-meas tran centre when template=0 fall=1 td=$&lobe_time
-meas tran decision find v(dout) at=27.9n
-set centre = "$&centre"
-set probe_first = "$&@n.xchannel.xcomp.xin_p.nsg13_lv_nmos[delvto]"
+* a pause before each falling clock edge, bits 2 to 8
+let pause = 47.9n
+repeat 7
+  stop when time = $&pause
+  let pause = pause + 20n
+end
+* A longest step of 250 ps gives the same switching points as 20 ps (design note 5.13).
+tran 20p 168n 0 250p
 
-* switching point, 80 mV wide: the quiet run halves it, then 6 trials to 0.625 mV (0.18 mV rms of
-* rounding); loop state in variables, which outlive the plots. The first draw is kept as printed text
-* of six digits, so a drift under 0.1 uV is rounding.
+* bit 1: template centre of rx_code; bit 2, RF quiet: the first decision
+let template = v(xchannel.tp) - v(xchannel.tn)
+meas tran lobe_time max_at template from=22n to=27.9n
+meas tran centre when template=0 fall=1 td=$&lobe_time
+meas tran decision find v(dout) at=47.9n
+alter vcentre = $&centre
+
+* switching point, 80 mV wide: the quiet bit halves it, then 6 bits to 0.625 mV (0.18 mV rms of
+* rounding); loop state in variables, which outlive the plots
 if decision > 0.6
   set low = -0.04
   set high = 0
@@ -81,20 +93,13 @@ else
 end
 repeat 6
   let middle = ($low + $high) / 2
-  set middle = "$&middle"
-  alterparam amplitude = $middle
-  alterparam pulse_time = $centre
-  reset
-  tran 20p 28n 0 20p
-  meas tran decision find v(dout) at=27.9n
-  let drift = abs(@n.xchannel.xcomp.xin_p.nsg13_lv_nmos[delvto] - $probe_first)
-  if drift > 1e-7
-    echo "Error: the mismatch draw changed between trials of one sample"
-  end
+  alter vamplitude = $&middle
+  resume
+  let decision = v(dout)[length(v(dout)) - 1]
   if decision > 0.6
-    set high = $middle
+    set high = "$&middle"
   else
-    set low = $middle
+    set low = "$&middle"
   end
 end
 let vos_mv = ($low + $high) / 2 * 1e3
