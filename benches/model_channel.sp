@@ -47,7 +47,8 @@ rrf        rf_source rf      50
 xchannel   rf clk iref code0 code1 code2 dout doutb vdd 0    channel
 xdoutinv   dout_n   dout     vdd 0    sg13g2_inv_1
 
-.options method=gear reltol=1e-4
+* KLU solves a transient of the channel about a fifth faster; decks with .noise keep the default solver
+.options method=gear reltol=1e-4 klu
 .save v(clk) v(xchannel.rst) v(xchannel.stb) v(xchannel.outp) v(xchannel.outn) v(xchannel.xcore.xmult.s1) v(xchannel.xcore.xmult.s2)
 
 * The transient and the table are added by dolir.model_bench, which knows the times.

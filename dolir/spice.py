@@ -82,6 +82,24 @@ def drawn_names(lines, netlist):
     return [re.sub(r"\.(xinteg|xmult)\.", r".\1_", line) for line in lines]
 
 
+def failures(text):
+    """The lines of an ngspice log that void its run.
+
+    KLU reports a singular matrix on the first try at some operating points, which gmin or source
+    stepping then solves; only a singular matrix without that recovery after it is a failure.
+    """
+    lines = text.split("\n")
+    found = []
+    for index, line in enumerate(lines):
+        if not re.match(r"(?i)^\s*error\b|.*\bmeas\w*\b.*\bfailed!?\s*$|.*timestep too small|.*singular matrix|"
+                        r".*simulation\(s\) aborted", line):
+            continue
+        if "singular matrix" in line.lower() and any(re.search(r"(?i)stepping completed", later) for later in lines[index + 1:]):
+            continue
+        found.append(line)
+    return found
+
+
 def run(setting, name, lines, minutes=30):
     """Run one deck in the setting's folder; return its printed values. Any ngspice error raises."""
     lines = drawn_names(lines, setting.netlist)
@@ -98,8 +116,7 @@ def run(setting, name, lines, minutes=30):
     after = os.times()
     setting.cpu_seconds += (after.children_user + after.children_system) - (before.children_user + before.children_system)
     (setting.folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    errors = [line for line in (done.stdout + done.stderr).split("\n")
-              if re.match(r"(?i)^\s*error\b|.*\bmeas\w*\b.*\bfailed!?\s*$|.*timestep too small|.*singular matrix|.*simulation\(s\) aborted", line)]
+    errors = failures(done.stdout + done.stderr)
     if done.returncode != 0 or errors:
         raise MeasurementError(f"{name}: ngspice failed ({done.returncode}): {'; '.join(errors[:3])}; see {setting.folder}/{name}.log")
     values = {}

@@ -211,3 +211,12 @@ def test_centre_of_a_silent_template_fails():
     time = np.arange(0.8e-9, 1.8e-9, 1e-12)
     with pytest.raises(MeasurementError):
         correlation.centre(time, np.zeros_like(time), 27e-12)
+
+
+def test_singular_matrix_voids_a_run_unless_stepping_recovers():
+    from dolir import spice
+    recovered = "Warning: singular matrix:  check node x\n\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert spice.failures(recovered) == []
+    assert spice.failures("Note: Dynamic gmin stepping completed\nWarning: singular matrix:  check node x\n")
+    assert spice.failures("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+    assert spice.failures("Error: no such vector\n")
