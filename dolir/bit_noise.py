@@ -4,16 +4,18 @@
 """Per-bit noise of the dolir channel at the comparator pins, an estimate from .noise.
 
 ngspice's devices are silent in transient, so the noise of the clocked channel is estimated: a .noise
-run of the core at rest gives the current noise density at the integration nodes, and seeded trrandom
-current sources of that density at ia and ib (instruments of this bench) then run through the whole
-phase sequence, so that both the az sample frozen on the dynamic loads and the window appear. The az and
-reset switches get their thermal noise the same way, while they are closed. The comparator's own input
-noise is added in RSS. Prints sigma_mv, signal_mv and snr.
+run of the core at rest gives the current noise density at the integration nodes, and current sources
+of that density at ia and ib, fed from a file of seeded samples (instruments of this bench), then run
+through the whole phase sequence, so that both the az sample frozen on the dynamic loads and the window
+appear. The az and reset switches get their thermal noise the same way, while they are closed. The
+comparator's own input noise is added in RSS. Prints sigma_mv, signal_mv and snr, and the snr on the
+upper 95% confidence bound of sigma over the quiet bits.
 """
 import argparse
 import os
 import sys
 from pathlib import Path
+from statistics import NormalDist
 
 import numpy as np
 
@@ -29,6 +31,7 @@ BAND = (100e6, 3e9)
 FIRST_BIT = 2
 QUIET_BITS = 30
 NOISE_START = link.CLOCK_DELAY / 2  # s, the sources start ahead of the first clock edge
+CONFIDENCE = 0.95
 
 
 # ----------------------------------------------------------------------------------------------------
@@ -91,7 +94,32 @@ def per_bit(signal, samples, comparator):
     sigma = float(np.hypot(spread, comparator))
     if sigma <= 0:
         raise MeasurementError("the per-bit noise is zero")
-    return {"sigma": sigma, "spread": spread, "signal": signal, "snr": signal / sigma}
+    bound = float(np.hypot(sigma_bound(spread, samples.size), comparator))
+    return {"sigma": sigma, "spread": spread, "signal": signal, "snr": signal / sigma, "sigma_bound": bound, "snr_bound": signal / bound}
+
+
+def chi_square_quantile(probability, freedom):
+    """Quantile of the chi-square distribution (Wilson and Hilferty), within 0.1% for 10 or more degrees."""
+    if not 0 < probability < 1 or freedom < 1:
+        raise MeasurementError("a quantile needs a probability in (0, 1) and at least one degree of freedom")
+    normal = NormalDist().inv_cdf(probability)
+    return freedom * (1 - 2 / (9 * freedom) + normal * np.sqrt(2 / (9 * freedom))) ** 3
+
+
+def sigma_bound(spread, count, confidence=CONFIDENCE):
+    """Upper one-sided confidence bound of a standard deviation estimated from `count` independent samples."""
+    if count < 2:
+        raise MeasurementError("a confidence bound needs two samples or more")
+    return spread * np.sqrt((count - 1) / chi_square_quantile(1 - confidence, count - 1))
+
+
+def lag_correlations(runs, lags=3):
+    """Autocorrelation of the quiet-bit samples at lags 1 to `lags`, pooled over runs (each about its own mean)."""
+    centred = [np.asarray(run, float) - np.mean(run) for run in runs]
+    power = sum(float(np.sum(run * run)) for run in centred)
+    if power <= 0:
+        raise MeasurementError("the quiet-bit samples have no spread")
+    return [sum(float(np.sum(run[lag:] * run[:-lag])) for run in centred) / power for lag in range(1, lags + 1)]
 
 
 # ----------------------------------------------------------------------------------------------------
@@ -133,6 +161,7 @@ def main(argv=None):
     parser.add_argument("--rx-code", type=int)
     parser.add_argument("--dir", type=Path)
     parser.add_argument("--split", action="store_true", help="also run the window's share alone (a design run)")
+    parser.add_argument("--noise-seed", type=int, help="seed of the noise sources in place of the run's (a design run)")
     args = parser.parse_args(argv)
 
     try:
@@ -146,7 +175,7 @@ def main(argv=None):
         density, conductances = node_noise(setting)
         comparator = comparator_noise(setting) * 1e-3
 
-        seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+        seed = args.noise_seed or int(os.environ.get("SIGNOFF_SEED") or 1)
         sigmas = {f"node{side}": sample_sigma(density / np.sqrt(2), NOISE_STEP) for side in "ab"}
         for name, conductance in conductances.items():
             for side in "ab":
@@ -179,7 +208,8 @@ def main(argv=None):
     print(f"corner {setting.corner}: rx_code {rx_code}, rf_mv {rf_mv:g}, an estimate from .noise: node density "
           f"{density * 1e12:.2f} pA/rtHz differential, {QUIET_BITS} quiet bits, cpu time {setting.cpu_seconds:.0f} s")
     results = {"node_density_pa": density * 1e12, "spread_mv": figures["spread"] * 1e3, "comp_noise_mv": comparator * 1e3,
-               "sigma_mv": figures["sigma"] * 1e3, "signal_mv": figures["signal"] * 1e3, "snr": figures["snr"]}
+               "sigma_mv": figures["sigma"] * 1e3, "signal_mv": figures["signal"] * 1e3, "snr": figures["snr"],
+               "sigma_bound_mv": figures["sigma_bound"] * 1e3, "snr_bound": figures["snr_bound"]}
     results |= {f"{name}_mv": figures[name] * 1e3 for name in ("window", "frozen") if name in figures}
     for name, value in results.items():
         print(f"{name} = {value:.6g}")

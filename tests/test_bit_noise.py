@@ -86,3 +86,37 @@ def test_garbled_density_file_fails(tmp_path):
     path.write_text("1e7 3e-11\n1e8 nan\n1e9 3e-11\n")
     with pytest.raises(MeasurementError):
         read_table(path, 2)
+
+
+def test_chi_square_quantile_and_bound_of_thirty_bits():
+    assert bit_noise.chi_square_quantile(0.05, 29) == pytest.approx(17.708, rel=1e-3)
+    assert bit_noise.chi_square_quantile(0.95, 29) == pytest.approx(42.557, rel=1e-3)
+    assert bit_noise.sigma_bound(1e-3, 30) == pytest.approx(1.28e-3, rel=2e-3)
+    with pytest.raises(MeasurementError):
+        bit_noise.sigma_bound(1e-3, 1)
+
+
+def test_per_bit_gives_the_snr_on_the_bound():
+    samples = np.random.default_rng(8).standard_normal(30)
+    figures = bit_noise.per_bit(20e-3, 2e-3 * samples / samples.std(ddof=1), 0.0)
+    assert figures["sigma_bound"] == pytest.approx(2e-3 * 1.2798, rel=1e-3)
+    assert figures["snr_bound"] == pytest.approx(figures["snr"] / 1.2798, rel=1e-3)
+
+
+@pytest.mark.parametrize("rho", [0.0, 0.6])
+def test_lag_correlation_of_a_first_order_sequence(rho):
+    generator = np.random.default_rng(11)
+    runs = []
+    for _ in range(40):
+        values = [generator.standard_normal()]
+        for _ in range(499):
+            values.append(rho * values[-1] + np.sqrt(1 - rho ** 2) * generator.standard_normal())
+        runs.append(np.array(values))
+    lags = bit_noise.lag_correlations(runs)
+    assert lags[0] == pytest.approx(rho, abs=0.03)
+    assert lags[1] == pytest.approx(rho ** 2, abs=0.03)
+
+
+def test_lag_correlation_of_constant_runs_fails():
+    with pytest.raises(MeasurementError):
+        bit_noise.lag_correlations([np.ones(30), np.ones(30)])
