@@ -35,7 +35,8 @@ xpre_dn  dn     stb    vdd    vdd  sg13_lv_pmos w=1u      l=0.13u ng=1  as=0.34p
 * A delayed copy of the strobe lifts dp and dn as evaluation starts, so they fall further before the
 * latch NMOS conduct, which raises the first-phase gain and lowers the offset.
 * The lift is kept small and slow enough that dp and dn peak at most 0.45 V above vdd, so the input
-* pair sees no more than the supply range from drain to source.
+* pair sees no more than the supply range from drain to source. The latch nodes lp and ln are lifted
+* too, through the latch, by up to 0.14 V above vdd at fast_cold.
 xboot_a  stbd   stb    vdd  vss  sg13g2_inv_1
 xboot_b  boot   stbd   vdd  vss  sg13g2_inv_1                                                                $ single drive: the pair already discharges dp and dn during the slower lift, 80 mV off the peak at fast_cold
 xcb_p    boot   dp     cap_cmim w=2.83u l=2.83u                                                              $ 12.5 fF against 20 fF of devices and wire on dp; 15.5 fF with inv_2 reached vdd + 0.54 V at fast_cold

@@ -29,7 +29,7 @@ xazcnor    azc    clkn  tap3n  vdd vss sg13g2_nor2_1   $ drives two coarse switc
 xazcinv    azcb   azc          vdd vss sg13g2_inv_1   $ drives the coarse dummies
 
 * comparator-side reset: closed outside tap1 to tap3 delayed
-xrstnand   rst    tap1  tap3n  vdd vss sg13g2_nand2_1   $ rst also drives the PMOS switch dummies
+xrstnand   rst    tap1  tap3n  vdd vss sg13g2_nand2_1   $ drives only xrstinv; the reset switches of integ have no dummies
 xrstinv    rstb   rst          vdd vss sg13g2_inv_2   $ PMOS reset switch gates, 2x for a sharp opening edge
 
 * strobe: from tap2 until the falling clock edge

@@ -70,6 +70,8 @@ def device(name, key, fingers):
         count += int(values.get("ng", 1))
         if first == second:
             pairs = (("first", "d"), ("second", "d"))
+            print(f"merge_fingers: shorted dummy on {first}: source {number(values.get('as', '0')) * 1e12:.4g} pm2 in the "
+                  f"extraction, {number(values.get('ad', '0')) * 1e12:.4g} pm2 drawn")
         else:
             pairs = (("first" if drain == first else "second", "d"), ("first" if source == first else "second", "s"))
         for side, terminal in pairs:
