@@ -60,7 +60,7 @@ xcomp  outp outn stb dout doutb vdd 0  comp
 xdoutl doutl dout vdd 0 sg13g2_inv_1
 .ic v(dout)=0 v(doutb)={vdd}
 
-* KLU solves a transient of the channel about a fifth faster; decks with .noise keep the default solver
+* KLU solves a transient of the channel faster; decks with .noise keep the default solver
 .options method=gear reltol=1e-4 klu
 .save v(xcore.ia) v(xcore.ib)
 

@@ -70,7 +70,7 @@ bsfb       xchannel.xcore.ib xchannel.xcore.xinteg.fb  i = v(fineb) * 0.5 * (1 +
 brsa       xchannel.outn xchannel.vcmp                  i = v(reseta) * 0.5 * (1 + tanh((v(xchannel.rst) - {vdd / 2}) / 0.05))
 brsb       xchannel.outp xchannel.vcmp                  i = v(resetb) * 0.5 * (1 + tanh((v(xchannel.rst) - {vdd / 2}) / 0.05))
 
-* KLU solves a transient of the channel about a fifth faster; decks with .noise keep the default solver
+* KLU solves a transient of the channel faster; decks with .noise keep the default solver
 .options method=gear reltol=1e-4 klu
 .save v(xchannel.stb) v(xchannel.outp) v(xchannel.outn) v(xchannel.az)
 .end

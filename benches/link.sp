@@ -53,7 +53,8 @@ xcode1     code1    code1_n  vdd 0    sg13g2_inv_1
 xcode2     code2    code2_n  vdd 0    sg13g2_inv_1
 cw_locked  locked   0        1f
 
-.options method=gear reltol=1e-4
+* KLU solves a transient of the channel faster; decks with .noise keep the default solver
+.options method=gear reltol=1e-4 klu
 .save v(clk) v(dout_buf) v(xchannel.stb) v(xchannel.outp) v(xchannel.outn) v(code0) v(code1) v(code2) v(locked) i(vdd)
 
 * The transient, measures and waveform table are added by dolir.link, which knows the times.

@@ -67,7 +67,7 @@ vsb        sb       0        0
 vstb       stb      0        0
 xcomp      outp outn stb dout doutb vdd 0  comp
 
-* KLU solves a transient of the channel about a fifth faster; decks with .noise keep the default solver
+* KLU solves a transient of the channel faster; decks with .noise keep the default solver
 .options method=gear reltol=1e-4 klu
 .save v(clk) i(vsa) i(vsb) v(xcore.xmult.s1) v(xcore.xmult.s2)
 

@@ -59,7 +59,7 @@ rrf        rf_source rf      50
 xchannel   rf clk iref code0 code1 code2 dout doutb vdd 0    channel
 xdoutinv   dout_n   dout     vdd 0    sg13g2_inv_1
 
-* KLU solves a transient of the channel about a fifth faster; decks with .noise keep the default solver
+* KLU solves a transient of the channel faster; decks with .noise keep the default solver
 .options method=gear reltol=1e-4 klu
 .save v(dout) v(xchannel.tp) v(xchannel.tn)
 

@@ -64,7 +64,7 @@ xl3       l3     tap3   vdl    vdl    0      sg13g2_nand2_1
 .param period=20n fine_start=20.9n fine_span=4.1n fine_rate=20g
 .include stepping.inc
 
-* KLU solves a transient of the channel about a fifth faster; decks with .noise keep the default solver
+* KLU solves a transient of the channel faster; decks with .noise keep the default solver
 .options method=gear reltol=1e-4 klu
 .save v(clk) v(tp) v(tn) v(xload.xmult.s1) v(xload.xmult.s2) v(tap0) v(tap1) v(tap2) v(tap3) v(vdd) i(vdd)
 

@@ -51,7 +51,7 @@ vstn       stns     0        pwl(0 0 {step_time} 0 {step_time + 20p} {-step_v})
 xcinp      stps     xchannel.xcore.ia    cap_cmim  w=4u l=4u
 xcinn      stns     xchannel.xcore.ib    cap_cmim  w=4u l=4u
 
-* KLU solves a transient of the channel about a fifth faster; decks with .noise keep the default solver
+* KLU solves a transient of the channel faster; decks with .noise keep the default solver
 .options method=gear reltol=1e-4 klu
 .save v(xchannel.rst) v(xchannel.stb) v(xchannel.xcore.ia) v(xchannel.xcore.ib)
 
