@@ -63,8 +63,11 @@ wide, so the NAND output did not reach the rail. Fix: the pulse former and drive
 two slots of limited current. In slot 1 current is pulled from the node coupled to tn and pushed into
 the one coupled to tp, and in slot 2 the reverse, so each lobe is one rise of tp against one fall of
 tn. Two complementary edge chains time the slots, each level taking its input from the other chain.
-The limits sit at vxt, so the current tracks the follower replica. Lobes within 1.3% of each other
-and 238 to 252 mV at the four corners on the schematic. Runs: ``template`` and ``mult_ac`` at the four
+The limits sit at vxt, so the current tracks the follower replica. On the template bench, tgen loaded by
+the schematic core, the lobes came within 1.3% of each other and at 238 to 252 mV at the four corners.
+In the running channel they are less equal, because the swing of the integration nodes reaches tp and
+tn through the followers' gate-drain capacitance (note 5.8): the review of the built channel read them
+7.7% apart at slow_hot. Runs: ``template`` and ``mult_ac`` at the four
 corners.
 
 1.7 First template after power-up too small
@@ -175,8 +178,11 @@ On the extracted core the signal is smaller (16.9, 13.2, 9.84 and 20.0 mV) and s
 Symptom: the window-gain bench stopped at slow_cold with every node NaN and "Transient op failed".
 Cause: the operating point is the idle phase, in which azc is open, so the coarse gates hang on their
 memory capacitors and the matrix is ill-conditioned. Fix: ``rshunt=1e10`` (100 pA at 1 V on every
-node); the held gates lose under 10 uV over the 10 ns that the fine loop corrects anyway. Run:
-``window_gain`` at slow_cold.
+node). The shunt sets the operating point of those gates, and it is not the small error that was first
+assumed: at the operating point it pulls the coarse gates to about 0.26 V at typ, so ia and ib start near
+0.88 V against a rest level of 0.54 V, and the loops need about one bit to settle (note 5.13). Every
+bench therefore measures from the second bit or later. Runs: ``window_gain`` at slow_cold; the offset
+bench at typ on the extracted core, its operating point and the rest levels bit by bit.
 
 2.6 Auto-zero residue read against the wrong rest
 --------------------------------------------------
@@ -207,6 +213,42 @@ vss track between tp and tn (22 fF each, no coupling to rfg), the template bench
 core itself, and the new template generator (note 1.6) drives the heavier load. Runs: ``bit_noise``
 and ``mult_ac`` at typ, extracted.
 
+2.9 Routing gave a systematic offset
+-----------------------------------
+Symptom: on the extracted core fa - fb stepped by 1.26 mV when az opened (0.00 on the schematic), and
+the offset bench read +1.56 mV at typ with no mismatch. Cause: the routing was not symmetric about the
+core's axis. azb coupled 0.833 fF to fa and 1.065 fF to fb because side b's risers ran beside the phase
+risers, the vcmp spine coupled 2.08 fF to outn and 0.38 fF to outp, tp coupled 5.21 fF to ib and
+1.60 fF to ia, and vdd reached fa and ga with 1.0 to 1.5 fF more than fb and gb. Fix: every row is
+placed as the mirror image of its left half, each differential pair of nets runs on two tracks that
+are mirror images about the axis (or is split at the axis), ties continue as screens beside the gate
+risers, and vcmp has a spine on each side. All 74 a-to-b coupling pairs of the extraction now agree
+within 2% or 0.03 fF, fa - fb moves by 0.5 uV when az opens, and the offset with no mismatch reads
+-0.31 mV (the search resolves 0.625 mV). Runs: ``signoff extract`` before and after, ``az_step`` at
+typ with fa and fb probed, the offset bench at typ and slow_hot with no mismatch.
+
+2.10 Mirrored routing loads the integration nodes
+-------------------------------------------------
+Symptom: the first mirrored routing put ia and ib side by side, 17.5 fF apart. Cause: the pair's twin
+tracks share one channel. Fix: a supply track between them brings the coupling to 3.6 fF at the cost of
+6 um of height. Each integration node now carries 92.6 fF of wiring against 68.6 fF before, the core
+measures 60.60 by 198.10 um (12,005 um2 against 11,612) and its bandwidth falls by about 7% (21.8 GHz
+at slow_hot by Magic's netlist). Run: ``signoff run signoff/core.toml`` before and after.
+
+2.11 Shorted dummies carry their node's metal as junction
+---------------------------------------------------------
+Symptom: the half-size switch dummies (source and drain on fa, fb, ga or gb) came out of the extraction
+with a source area of 5.2 to 6.1 pm2 and a perimeter of 55 to 63 um against 0.17 to 0.51 pm2 drawn,
+about 7 fF of junction that is not there. Cause: Magic merges the terminals of a device whose source
+and drain are one net, and ext2spice then gives the terminal left without an area the node's whole
+Metal1 area. A one-device case shows it: the same 0.5 um dummy reads 5.27 pm2 with 4 um plates of
+Metal1, 13.27 pm2 with 12 um plates and 0.37 pm2 strapped on Metal2 only, while one with separate
+source and drain reads its drawn 0.17 pm2; the PCell has no option that changes this. Fix: the project's
+own netlist (note 5.10) gives such a dummy's source the drawn area of its drain; the extraction that
+signoff itself simulates in ``signoff/core.toml`` keeps the false area, which the open list records.
+The mirrored routing makes the false area equal on both sides (fa and fb 5.81 pm2, ga and gb 5.45 pm2).
+Runs: ``signoff extract`` of the core and of the one-device cases.
+
 3. Comparator
 =============
 
@@ -232,7 +274,8 @@ within 50 ps, and the first-phase gain that divides the latch mismatch was about
 (gm/ID about 9), an input pair of 20 um2, latch NMOS of 8u x 0.3u, and a bootstrap that lifts dp and
 dn as evaluation starts, so they fall further before the latch conducts. Ten seeds now give 1.69 mV at
 typ and 1.41 mV at slow_hot (1.30 and 1.11 mV at the pins). dp and dn peak about 0.5 V above vdd for
-0.1 ns, which forward-biases only the drain junctions of the precharge PMOS. Run:
+0.1 ns, which forward-biases the drain junctions of the precharge PMOS, and the latch nodes lp and ln
+overshoot vdd by 0.14 to 0.16 V as well (note 3.8 lowers both). Run:
 ``benches/comp_offset.sp`` with seeds 1 to 10 at typ and slow_hot.
 
 3.4 Decision time traded for offset
@@ -242,7 +285,9 @@ of note 3.2. Cause: the slow first phase that gives the offset its gain lasts 0.
 and the larger latch then regenerates with a time constant of about 150 ps at 1.08 V. Twenty sizing
 variants kept the same trade. The budget is moved to 2 ns: dout is sampled at the falling clock edge,
 about 8 ns later, and all four corners decide correctly with the reset switches closing 0.45 ns after
-the strobe. Run: ``benches/comp_decision.sp`` at the four corners.
+the strobe. That reset time was the bench's own; in the channel the resets closed 0.33 to 0.78 ns after
+the strobe, before a quiet bit had decided (note 3.7). Run: ``benches/comp_decision.sp`` at the four
+corners.
 
 3.5 Pair charge landed on the floating inputs
 ---------------------------------------------
@@ -265,6 +310,40 @@ Tried: a comparator with its input pair (40u by 1u) and latch NMOS (16u) twice a
 its larger input capacitance lowers the coupling divider, so it was not kept. Not fixed; open in
 ``signoff/pending``. Runs: ``offset`` at slow_hot with 10 samples, whole and with each share off;
 ``tools/sim.py benches/offset.sp --corner slow_hot --seed 1..10`` on both comparators.
+
+3.7 Resets closed before a quiet bit was decided
+-------------------------------------------------
+Symptom: in the channel az and rst closed 0.33 ns (fast_cold) to 0.78 ns (slow_hot) after the strobe,
+while a quiet bit took 0.67 to 2.05 ns to decide. No bit was wrong, but a small input was decided on
+pins that were already being reset. Cause: az, azc and rst closed on tap3 itself, four chain stages
+after tap2, and the comparator's decision bench hid this with a reset of its own, 0.45 ns after the
+strobe. Fix: five kit delay cells on tap3 inside phases close all three 1.6 ns (fast_cold) to 3.4 ns
+(slow_hot) after the strobe, 0.9 ns or more after the slowest quiet decision, and az still closes 15 ns
+or more before the next window. The window itself is unchanged. ``comp_decision`` now takes its strobe
+and resets from the channel's own bias, tgen and phases and prints the margin from the decision to the
+first reset: 1.18, 1.33, 1.57 and 0.92 ns at typ, slow_cold, slow_hot and fast_cold, and 0.89 ns or more
+at the six crossings, which ``tools/crossings.py`` now holds to at least 0.5 ns. The coarse loop is now
+closed 3.7 ns instead of 6.3 ns at slow_hot and the fine loop 14.4 ns; the az residue with this timing
+is 0.047% at slow_hot. Runs: quiet channel bits and ``comp_decision`` at the four corners and the
+crossings, on the schematic.
+
+3.8 Bootstrap above the supply range
+------------------------------------
+Symptom: dp and dn reached vdd + 0.54 V at fast_cold, so the input pair saw 1.38 V from drain to
+source for about 100 ps each bit. Cause: a 15.5 fF lift driven by an inv_2 arrived before the pair
+conducted. Fix: 12.5 fF driven by an inv_1, a slower lift during which the pair already discharges dp
+and dn: they peak at vdd + 0.42 V at fast_cold (0.35 V at typ), the pair sees 1.28 V at most, and lp
+and ln overshoot by 0.14 V. Shrinking the capacitor alone would need about 7.6 fF and cost 13% of
+offset; the chosen lift costs 7% (ten seeds: 1.80 against 1.68 mV at typ, 1.56 against 1.47 mV at
+slow_hot, at the input of the series MIMs), and decisions come about 5% sooner. Runs: a sweep of the
+capacitor and its driver with ``comp_offset`` and ``comp_decision``.
+
+3.9 Offset bench reset inside the first phase
+---------------------------------------------
+Symptom: at slow_hot ``comp_offset`` read 1.41 mV with its reset closing 0.45 ns after the strobe and
+1.47 mV with the reset after the decision. Cause: at 1.08 V the first phase lasts about 0.7 ns, so the
+bench's early reset cut into the decision. Fix: the bench resets 3.4 ns after the strobe, as the channel
+does at slow_hot. Run: ``comp_offset`` with seeds 1 to 10 at typ and slow_hot.
 
 4. Bias
 =======
@@ -354,3 +433,197 @@ falling edge. Fix: the choice is made a bit ahead for both values of the last bi
 only, and dout selects one of the two. Slack then 3.37 ns at the slow corner and hold 0.19 ns at the
 fast one. Run: ``tools/logic_flow.sh``.
 
+5.10 The extracted core split every finger
+------------------------------------------
+Symptom: a channel bench cost about 40% more CPU on the extracted core than on its schematic, and the
+extracted core read less template and less bandwidth than the schematic. Cause: Magic writes each
+finger of a multi-finger device as a device of its own, 162 MOS instances with 36 end dummies against
+35 in the schematic. The kit's model gives every instance the outer fringe capacitance and edge terms
+of a whole device, and its statistical model draws the length mismatch (2 nm sigma) once an instance,
+so a split device carries too much gate capacitance and too little length mismatch. The kit's own LVS
+reports a PCell device as one instance with its ng, as the schematics have it. Fix: the project signs
+off on its own netlist, ``tools/merge_fingers.py`` (``make extracted``): Magic's extraction with the
+fingers of each drawn device merged into one instance (w summed, ng counted, junction areas summed per
+net), the dummies whose four terminals sit on one rail left out, and every wiring capacitance kept,
+26 MOS instances in all. Compared on the same layout (the one before note 2.9) and the same benches:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Magic's netlist
+     - own netlist
+   * - signal at the comparator pins, typ, 20 mV aligned (bit_noise), mV
+     - 16.9
+     - 21.3
+   * - eye at 20 mV (link), typ and slow_hot, mV
+     - 18.1, 7.90
+     - 21.8, 9.22
+   * - template lobe at typ, code 5 (template), mV
+     - 240.5
+     - 260.4
+   * - multiplier bandwidth (mult_ac), typ, slow_cold, slow_hot, fast_cold, GHz
+     - 25.6, 26.9, 23.6, 27.7
+     - 30.3, 31.5, 27.7, 32.8
+   * - G at the template peak (mult_ac), mS
+     - 7.51, 8.23, 6.76, 8.36
+     - 8.35, 9.00, 7.40, 9.16
+   * - offset over 30 samples at typ, sigma and mean, mV
+     - 3.39, +2.06
+     - 4.46, +2.77
+
+The signal and bandwidth rise because the template inputs and the integration nodes lose the fringe
+capacitance that the split counted once a finger. The offset sigma rises, partly because the draws
+differ (the draw follows the netlist's order, and 30 samples give a standard error of 13%) and partly
+because each drawn device now takes the kit's length mismatch once, as its schematic does; the sigma
+row is specified on the schematic's terms, so the own netlist is the one that answers it. CPU, same
+design and load: an offset sample of the offset bench then in use 186 against 107 s, four link bits
+81 against 60 s. Runs: ``signoff sim`` of ``template``, ``mult_ac``, ``offset`` (2 and 30 samples),
+``bit_noise`` and ``link`` on both netlists; the Magic figures of the whole run of this design
+(``build/main/full3``).
+
+5.11 The link's time step (not changed)
+---------------------------------------
+Symptom: the link costs about 11 s of CPU a bit against about 7 s for a bit of the other channel
+benches, with twice their time points in the busy part of each bit. Cause: ngspice sets the truncation
+tolerance trtol to 1 whenever a circuit holds an XSPICE device (here the bridges and d_cosim of the
+search), against the default of 7 of every other bench, and the RF source is a table of points 4 ps
+apart, each a breakpoint. Tried: twelve bits at slow_hot, 20 mV, on the own netlist, compared at the
+strobe with a reference of the present deck at a 10 ps longest step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - largest margin difference, mV
+     - CPU, s
+   * - table source, 50 ps longest step, trtol 1 (the link as it is)
+     - 0.017
+     - 182
+   * - source as an expression of time, trtol 1, 50 ps
+     - 0.056
+     - 142
+   * - expression, trtol 1, steps near 45 ps for 6 ns a bit, 250 ps elsewhere
+     - 0.064
+     - 163
+   * - expression, trtol 7 (``set xtrtol``), 45 ps for 6 ns a bit
+     - 0.715
+     - 102
+   * - expression, trtol 7, 18 ps for 6 ns a bit
+     - 0.234
+     - 124
+   * - expression, trtol 7, 9 ps for 3.6 ns a bit
+     - 0.047
+     - 94
+
+The CPU times are of runs side by side; the second and the last used KLU (note 5.16). Whole runs
+with trtol 7 and 45 ps moved the eye at slow_hot from 9.22 to 10.56 mV. The table's
+breakpoints are what hold the pulse to fine steps, and every cheaper form was less accurate than the
+deck as it is, so the link is kept (its run is cheaper only by the own netlist, note 5.10). Runs:
+twelve-bit link decks at slow_hot, each variant and the reference; ``signoff sim`` of ``link`` at typ
+and slow_hot, 20 mV, with the deck as it is and with trtol 7.
+
+5.12 The template bench stepped at 2 ps for 25 ns
+-------------------------------------------------
+Symptom: one template run cost 65 s of CPU, and the bench runs 32 times a sign-off and once or more in
+the link, bit_noise and model benches. Cause: its longest step of 2 ps held through both clock periods,
+while only the second edge is measured. A coarser step alone moves the centre: 2.1, 3.9 and 3.2 ps late
+with 10, 20 and 50 ps. ngspice has no longest step that varies with time. Fix: a stepping node
+(``benches/stepping.inc``), a sine on a capacitor of its own that connects to nothing in the channel,
+holds the step near 2 ps from 20.9 to 25 ns; before that the step may grow to 50 ps.
+Centre 1.37166 against 1.37165 ns, spectral peak 5.7983 GHz in both, lobe 0.26% lower, 26 against 49 s
+of CPU in the same conditions. Runs: the template deck at typ, code 5, with each step schedule.
+
+5.13 The offset search measured an unsettled bit
+------------------------------------------------
+Symptom: the offset bench ran seven transients a sample, each up to its second bit, and cost about
+2.3 min of CPU a sample. Cause: a transient a trial repeats the operating point and the first bit each
+time, and that bit is not settled: the operating point leaves the coarse gates at 0.26 V (note 2.5),
+and the rest difference of ia and ib reads 26.8 mV at the end of bit 0 against 16.9 mV from bit 1 on.
+Fix: one transient a sample. The control section pauses before each falling clock edge, reads the
+decision and sets the next pulse's amplitude on a DC source, so the bench's own instrument runs the
+successive approximation; bits 0 and 1 are warm-up, bit 1 gives the template centre, and the seven
+decisions take bits 2 to 8. On the same 8 samples (typ, own netlist, present design) the old bench
+read -1.56, 1.56, -2.19, 1.56, -3.44, 0.31, -0.31 and -3.44 mV, the new one -1.56, 1.56, -0.31, 0.31,
+-4.06, -1.56, -1.56 and -5.31 mV; with the first decision in bit 1 instead of bit 2, only sample 6
+differs (0.31 mV, its sign decided wrongly in bit 1). With a 250 ps longest step and no stepping node
+the 8 switching points are the same as with 9, 18 or 45 ps in the window; with no mismatch the offset
+reads -0.31 mV at typ and at slow_hot. CPU 175 against 119 s a sample in the same conditions, 89 s with
+KLU and the 250 ps step. Runs: ``offset`` with 8 samples in each form; a sample with the rest levels
+recorded bit by bit.
+
+5.14 Per-bit noise seeds
+------------------------
+Symptom: bit_noise at typ and 10 mV read 1.63, 1.47 and 2.18 mV at the pins with the seeds 1, 7 and 13
+of its noise sources, more spread than 30 independent bits seemed to give. Cause: chance. Six seeds on
+the present design (1, 7, 13, 19, 25, 31) give spreads of 1.65, 1.51, 2.24, 1.74, 1.94 and 1.85 mV,
+pooled 1.84 mV: their spread is 13.9% of the pooled value against 13.1% for independent bits,
+Bartlett's test of equal variances gives 5.5 against 11.1 at 95%, and the pooled autocorrelation of the
+bits at lags 1, 2 and 3 is +0.05, 0.00 and -0.11 against a standard error of 0.075. Fix: bit_noise also
+prints the snr on the upper 95% bound of sigma over its 30 bits, 1.28 times the spread (chi-square
+with 29 degrees of freedom), and own rows hold that snr at 3.7 or more. Runs: ``bit_noise`` at typ,
+10 mV, with ``--noise-seed``; ``tools/noise_seeds.py`` on their folders.
+
+5.15 Faults on long benches
+---------------------------
+Symptom: the planted faults took about 35 min of CPU. Cause: a fault reruns its row at every corner,
+and tgen_cap_oversized named template_peak, 32 template runs. Fix: the same slip is judged by noise_4g,
+one short run a corner, which it fails with 45 to 47 nV/rtHz against 5 (the template shrinks, so the
+held template gives little gain); the model fault is bank_unit_doubled (notes 5.17 and 5.18). Run:
+``noise`` at typ and slow_hot with the patch applied to a copy.
+
+5.16 Sparse solver
+------------------
+Symptom: the linear solves took a large share of each time point of the channel. Fix: KLU in the decks
+that run only a transient (link, offset, template, bit_noise, window_gain, az_step and the model bench's
+transients); decks with ``.noise`` keep the default solver, which KLU breaks. Four bits of a link deck
+took 72 against 89 s of CPU with the same 2760 time points, and twelve bits of the link 188 against
+207 s with the same margins. KLU reports a singular matrix at the
+first try of some operating points, which gmin stepping then solves; the command benches no longer
+take that recovered warning for a failure (``dolir.spice.failures``). Run: a four-bit link deck with
+each solver; ``template`` at every corner and code.
+
+5.17 Template placement followed the time step
+-----------------------------------------------
+Symptom: a quiet bit of the multiplier block placed the template centre at 1.3789 ns at typ, against
+1.3749 ns from the template bench. Cause: the time step, not the loads. The template bench steps at
+2 ps, the model bench's channel and multiplier runs at up to 20 ps, and with the coarser step tgen's
+template comes 3.6 ps later at typ and 5.7 ps later at slow_cold. Fix: the model bench places its bits
+about the centre that its own runs produce, from quiet bits of the multiplier block. slow_cold's worst
+bit (10 mV, one step late) then reads 1.27 mV instead of 2.39 mV, and the model's absolute error on it
+fell from 0.158 to 0.116 mV, while the percentage rose because the bit is smaller. Runs: design runs at
+typ, code 5, at three time steps; ``model`` at the four corners.
+
+5.18 The delay bank is not straight
+-----------------------------------
+Symptom: reference bits from one step early to one step late missed by 9.4% at typ on the bit one step
+late. Cause: the bank's steps are unequal, 18.0, 17.0, 17.0, 13.0, 16.5, 15.0 and 15.5 ps from code 0
+to 7 at typ, the step from code 3 to 4 being the shortest at every corner, so a straight bank through
+rx_code and its neighbour puts another code 1.5 to 1.8 ps off. Fix: the model bench's check bits at the
+code across rx_code lie from one step early to the centre, where the error is about 2% a picosecond
+rather than 7%. The straight bank still puts far codes up to about 6.5 ps off (code 0 from code 5 at
+typ), which the model's LOS figure and the logic bench inherit. Runs: a survey of every code at every
+corner; ``model`` at typ.
+
+5.19 The template grows over the first bits
+-------------------------------------------
+Symptom: one 20 mV bit read 17.498 mV as the first bit of a run and 17.323 mV later in it. Cause: the
+drain template grows by 4.5% from bit 1 to bit 6 (198.6 to 208.1 mV peak to peak at typ) as the channel
+settles from its operating point. Fix: the model bench's reference bits follow its charge bits, so they
+are taken later in the run. Its parameters still come from bits 1 to 5, because a template taken at
+bit 5 agreed worse (8.2% against 4.3% at typ), for a reason not found. Runs: settling runs at typ.
+
+5.20 The model spent its time reading its input
+-----------------------------------------------
+Symptom: 0.82 ms of model time a bit with text input and 0.28 ms with dense binary. Cause: Verilator's
+``$fread`` reads byte by byte, about 80% of the model's time. Fix: each bit's binary record holds only
+the span of non-zero samples, 0.17 ms a bit. Run: the model under perf at typ.
+
+5.21 Per-bit noise of the bit-error bench
+-----------------------------------------
+Symptom: ``model_ber`` needed the receiver's per-bit noise from CI's own runs, and the transient
+``bit_noise`` costs about 23 s of CPU a bit. Cause: the seeded noise sources need a step no longer
+than their samples through 32 bits. Fix: ``model_ber`` takes the node noise density of bit_noise's own
+``.noise`` run through the model's window response, 1.51 mV against 1.62 mV from the transient at typ,
+and adds the comparator's input noise in RSS. The estimate leaves out the noise that the az loops
+freeze before the window, so the model's noise is about 7% low. Run: ``model_ber`` at typ.

@@ -89,15 +89,14 @@ of ``signoff/dolir.toml`` unless it is called a design run.
    * - 9
      - A swapped template passes every bits row, because the search finds a side lobe.
      - moderate
-     - The link prints ``code_error`` and ``eye_mv``, with own rows on them. A planted tp/tn swap
-       aimed at the model agreement row comes with the model.
-     - own rows ``code_error_20mv`` and ``eye_20mv``; the planted fault ``template_outputs_swapped``
-       (tgen's outputs crossed in the channel) is caught by ``model_agreement``.
+     - The link prints ``code_error`` and ``eye_mv``, with own rows on them.
+     - own rows ``code_error_20mv`` and ``eye_20mv`` (a swap read ``code_error`` 4 at typ in the review's
+       run). The planted tp/tn swap of the first model bench was withdrawn (finding 21).
    * - 10
      - The link run has no bound on its CPU time.
      - moderate
-     - The link sets a maximum step of 50 ps (design note 5.7). Circuit faults aim at short benches:
-       the template bench and the model bench.
+     - The link sets a longest step of 50 ps (design notes 5.7 and 5.11). Circuit faults aim at short
+       benches: the noise bench and the model bench (design note 5.15).
      - the link prints its CPU time per run.
 
 2. Second reading
@@ -180,8 +179,8 @@ stated.
 ===========================
 
 The parts below differ from the reviewed plan. The review of the first cut read the first two and
-worked their cases (findings 11 and 13); the third came with the fix of finding 11 and has had no
-review of its own, so it is listed in ``signoff/pending``.
+worked their cases (findings 11 and 13); the review of the built channel read the third (section 5)
+and found it sound.
 
 .. list-table::
    :header-rows: 1
@@ -201,9 +200,125 @@ review of its own, so it is listed in ``signoff/pending``.
        corner.
    * - Two-step auto-zero with the phase azc, closed from tap3 to the falling clock edge
      - Finding 11: the frozen az sample dominated the per-bit noise.
-     - ``az_settling`` and ``bit_noise`` at every corner; not reviewed.
+     - ``az_settling`` and ``bit_noise`` at every corner; the review of the built channel.
    * - The search chooses its kept code a bit ahead, for both values of the last preamble bit
      - The path from dout through the whole choice missed setup by 0.135 ns at the slow corner
        (design note 5.9).
      - ``logic_setup`` and ``logic_hold``; ``acq_kept_code``, ``acq_bank_ends``, ``logic_bench``
        and ``logic_reset`` with the same rule.
+
+5. Review of the built channel
+==============================
+
+Once the specification stood on the extracted core, the circuits, the layout script, the extracted
+netlist and the model were read again, each for one concern, with short one-bit decks on the schematic
+and the extracted core and the figures of a clean clone's CI. The table gives the findings, the fix and
+the row or run that covers each. Figures are from the extracted core (the project's own netlist, design
+note 5.10) unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 15
+     - Offset rather than noise sets how many dice meet the 10 mV main figure: with CI's figures at
+       typ (signal 8.45 mV at the pins, noise 1.62 mV, offset mean 2.06 and sigma 3.39 mV at the port)
+       about 72% of dice decide 64 of 64 with 95% probability.
+     - serious
+     - The systematic offset removed (findings 16 and 19) and held by own rows on the offset mean; the
+       offset trim is later work.
+     - own rows ``offset_mean_high`` and ``offset_mean_low`` (30 samples at typ, within 1 mV);
+       ``offset_sigma`` and ``offset_sigma_slow_hot``.
+   * - 16
+     - The core's routing gives a systematic offset that no sigma row sees: azb coupled 0.833 fF to
+       fa and 1.065 fF to fb, and fa - fb stepped by about 1 mV when az opened.
+     - serious
+     - Every differential pair of nets routed as a mirror image about the core's axis, the vcmp spine
+       doubled (design note 2.9). All 74 a-to-b couplings agree within 2% or 0.03 fF; the offset
+       with no mismatch reads -0.31 mV at typ and slow_hot.
+     - own rows ``offset_mean_high`` and ``offset_mean_low``; ``signoff run signoff/core.toml``
+       (DRC, LVS, ``core_bw``).
+   * - 17
+     - The shorted switch dummies come out of the extraction with their node's whole Metal1 area as
+       source area, about 7 fF of false junction on fa, fb, ga and gb.
+     - moderate
+     - Magic's doing for any device whose source and drain are one net, shown on a one-device case
+       (design note 2.11). The project's own netlist gives those sources their drawn area; signoff's
+       own extraction keeps the false area.
+     - pending row ``tool_shorted_dummy_area``; pytest ``test_merge_fingers.py`` (a shorted dummy takes
+       its drawn area).
+   * - 18
+     - The template's common-mode null is set at typ, while the offset it drives is worst at slow_hot.
+     - serious
+     - Not changed here: the null set by the sensitivity at slow_hot is the fourth attempt at the open
+       row, with the offset trim.
+     - ``offset_sigma_slow_hot``, open in ``signoff/pending``.
+   * - 19
+     - The comparator's inputs were reset 0.33 to 0.78 ns after the strobe, before a quiet bit had
+       decided (0.67 to 1.95 ns).
+     - moderate
+     - az, azc and rst close five delay cells after tap3, 1.6 to 3.4 ns after the strobe (design note
+       3.7). ``comp_decision`` runs with the channel's own strobe and resets.
+     - ``comp_decision`` at the four corners and the crossings (margin 0.89 ns or more,
+       ``doc/crossings.rst``); ``az_settling`` and ``window_growth``.
+   * - 20
+     - The bootstrap lifted dp and dn to 1.85 to 1.87 V at fast_cold, 1.36 to 1.40 V across the input
+       pair.
+     - minor
+     - 12.5 fF lifted by an inv_1: dp and dn within vdd + 0.42 V, the pair within 1.28 V, for 7% more
+       comparator offset (design note 3.8).
+     - ``comp_offset`` and ``comp_decision`` before and after, at the four corners.
+   * - 21
+     - The planted model fault was caught at one corner, and not by the mechanism that its patch
+       stated.
+     - moderate
+     - ``bank_unit_doubled``: code0's bank capacitor drawn at twice a unit. The model's straight bank
+       then places the template at the check code 9 to 25 ps from where the channel puts it (design
+       notes 5.17 and 5.18).
+     - the fault, caught by ``model_agreement`` at all four corners (64, 655, 106 and 39% in a
+       design run).
+   * - 22
+     - The bit-error benches ran on committed schematic parameters and left the offset out.
+     - serious
+     - ``model_ber`` runs the model bench's block simulations at typ through the sign-off netlist and
+       writes its parameters in its run folder; it prints the loss with 3.4 and 6.8 mV of offset at
+       the port beside the nominal die's (design note 5.21).
+     - ``model_ber`` (``awgn_loss_db``, ``awgn_loss_offset1_db``, ``awgn_loss_offset2_db``,
+       ``los_ber``).
+   * - 23
+     - CI took 377 CPU minutes, past what a machine of two cores finishes in 120 minutes.
+     - serious
+     - The own netlist, one transient an offset sample, a step schedule for the template bench, KLU,
+       faults on short benches (design notes 5.10 to 5.16); the link's deck kept, as every cheaper form
+       was less accurate (design note 5.11).
+     - ``time bash .ci/run`` on a clean clone, CPU and wall time in the README.
+   * - 24
+     - The search cannot resolve the channel's polarity.
+     - moderate
+     - Not built here: the threshold search measures each candidate's correlation with the trim DAC.
+     - none yet.
+   * - 25
+     - Documents described what is not built: rst driving PMOS dummies, only the precharge drains above
+       vdd, lobes within 1.3%, rshunt costing under 10 uV, a core of quads and a MIM array.
+     - minor
+     - Each corrected to what was measured (phases.spice, comp.spice, design notes 1.6, 2.5 and 3.3,
+       the datasheet's area section).
+     - read.
+   * - 30
+     - The CPU row could not be met even in principle by the plan's own ceilings.
+     - serious
+     - At most 200 CPU minutes as built and 230 with the later modes, a mode's transistor rows at one
+       corner in CI.
+     - ``time bash .ci/run`` on a clean clone.
+   * - 31
+     - bit_noise read 1.47 to 2.18 mV with three seeds of its sources, so its snr rows had less margin
+       than they showed.
+     - moderate
+     - Six seeds show the bits independent and the spread what 30 bits give (design note 5.14).
+       bit_noise also prints the snr on the upper 95% bound of sigma.
+     - own rows ``snr_bound_10mv`` and ``snr_bound_20mv``; ``tools/noise_seeds.py``.
