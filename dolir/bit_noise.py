@@ -150,7 +150,7 @@ def bit_run(setting, name, params, stop, sigmas, seed, windows=None):
              ".control", "set num_threads=1", f"tran {NOISE_STEP:g} {stop:g} 0 {NOISE_STEP:g}",
              "linearize v(xchannel.stb) v(xchannel.outp) v(xchannel.outn) v(xchannel.az)", "set wr_singlescale",
              f"wrdata {name}.txt v(xchannel.stb) v(xchannel.outp)-v(xchannel.outn) v(xchannel.az)", ".endc"]
-    spice.run(setting, name, lines, minutes=20)
+    spice.run(setting, name, lines, minutes=40)
     return read_table(setting.folder / f"{name}.txt", 4)
 
 

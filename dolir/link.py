@@ -145,7 +145,8 @@ def main(argv=None):
             raise MeasurementError(f"{compiled} is missing: run make rtl")
         search.symlink_to(compiled)
 
-        values = spice.run(setting, "link", [*spice.deck_body(ROOT / "benches/link.sp"), *link_control(vdd)])
+        # about 20 min of one core; a loaded machine stretches that in wall time, which the limit counts
+        values = spice.run(setting, "link", [*spice.deck_body(ROOT / "benches/link.sp"), *link_control(vdd)], minutes=70)
         if "power_mw" not in values:
             raise MeasurementError("the link run printed no power_mw")
         figures, decided = link_figures(read_table(setting.folder / "link.txt", 9), vdd, rx_code, preamble, data)

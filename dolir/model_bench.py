@@ -297,7 +297,7 @@ def channel_run(setting, vdd, rx_code, centre, pulses=()):
     received = [(first + index, peak, moment) for index, (_, peak, moment) in enumerate(pulses)]
     codes = [rx_code] * first + [code for code, _, _ in pulses]
     write_sources(setting.folder, vdd, codes, pulses=received, charges=charges)
-    spice.run(setting, "channel", [*spice.deck_body(ROOT / "benches/model_channel.sp"), *channel_control(len(codes))], minutes=15)
+    spice.run(setting, "channel", [*spice.deck_body(ROOT / "benches/model_channel.sp"), *channel_control(len(codes))], minutes=25)
     rows = strobe_values(setting, vdd, len(codes))
     clock, opening, strobe, quiet = rows[1]
     lags, gains = [], []
