@@ -697,13 +697,14 @@ The link bench's supply power at typ, over the data bits on the extracted core, 
 11. Area
 ========
 
-The drawn core (mult and integ) measures 60.56 by 191.75 um, 11,612 um2 by signoff's figure
-``core.area_um2`` (``make layout``). The other blocks are not drawn yet; their areas below are
-estimates by ``tools/device_area.py --core-um2 11612`` from the devices of their schematics: 1.3
-times the MIM area, 1.5 times the standard-cell area, and the MOS and resistor area times 52.8, the
-ratio that gives the drawn core's own area the same way. The ratio comes from a core of
-cross-coupled quads, dummies and a common-centroid MIM array, so the estimates are likely high for
-tgen, whose MOS capacitors are compact.
+The drawn core (mult and integ) measures 60.60 by 198.10 um, 12,005 um2 by signoff's figure
+``core.area_um2`` (``make layout``); the mirrored routing of design note 2.9 added 393 um2 to the
+11,612 um2 of the first drawing. The other blocks are not drawn yet; their areas below are estimates
+by ``tools/device_area.py --core-um2 12005`` from the devices of their schematics: 1.3 times the MIM
+area, 1.5 times the standard-cell area, and the MOS and resistor area times 55.0, the ratio that gives
+the drawn core's own area the same way. The core is rows of matched devices in ABCDDCBA and ABBA order
+with end dummies and single MIM capacitors, so the estimates are likely high for tgen, whose MOS
+capacitors are compact.
 
 .. list-table::
    :header-rows: 1
@@ -715,27 +716,27 @@ tgen, whose MOS capacitors are compact.
      - Source
    * - core (mult and integ)
      - 35
-     - 11,612
+     - 12,005
      - drawn
    * - tgen
      - 174
-     - 24,066
+     - 25,071
      - estimate
    * - bias (four 2 pF decoupling MIMs)
      - 18
-     - 10,593
+     - 10,738
      - estimate
    * - comp
      - 19
-     - 2,539
+     - 2,634
      - estimate
    * - phases
-     - 10
-     - 103
+     - 15
+     - 226
      - estimate
    * - channel
      -
-     - 48,913
+     - 50,674
      - core drawn, rest estimated
 
 .. image:: core_layout.png
