@@ -627,3 +627,22 @@ than their samples through 32 bits. Fix: ``model_ber`` takes the node noise dens
 ``.noise`` run through the model's window response, 1.51 mV against 1.62 mV from the transient at typ,
 and adds the comparator's input noise in RSS. The estimate leaves out the noise that the az loops
 freeze before the window, so the model's noise is about 7% low. Run: ``model_ber`` at typ.
+
+5.22 The model's delay was fitted to the pulse's square as well
+---------------------------------------------------------------
+Symptom: the model missed the transistors by 12.1% at slow_cold on the -20 mV reference bit placed
+one delay step late (-3.88 mV on transistors, -4.35 mV in the model), the worst of every corner, after
+the core's routing was mirrored. Cause: the multiplier run placed +20 mV pulses only, and the delay of
+the received pulse was fitted to their whole charge. That charge holds an even part, the pulse's square
+through the triodes, which has one sign for either bit: 0.15 fC of 3.21 fC one step late at slow_cold,
+where the two lobes of the product nearly cancel. The linear model fitted a delay 0.2 to 0.4 ps short
+to it, and one step late a bit changes by about 10% a picosecond at slow_cold. Tried first: a
+droop of the multiplier's gain with the pulse's energy so far, a third-order term, which matched the
+reference bits when fitted to them (4.1% at slow_cold) but whose own calibration bits, 10 and 30 mV
+three quarters of a step late, read a ratio of 3.014 on transistors against 2.991 in the model: no
+compression, so the term was not kept. Fix: the multiplier run places each pulse with both signs and
+fits the delay to the odd part of the charge, half their difference; the run takes three bits more.
+Delay at typ, slow_cold, slow_hot and fast_cold 2.1, 2.0, 2.1 and 2.1 ps (1.9, 1.6, 1.8 and 1.8 ps
+before); worst errors 3.01, 7.59, 3.22 and 2.28% (3.40, 12.12, 5.52 and 2.03% before). The even part,
+0.02 to 0.15 fC, is printed and left out of the model. Runs: ``signoff sim signoff/dolir.toml model``
+at the four corners, before and after, on the own netlist of the mirrored core.

@@ -280,8 +280,9 @@ note 5.10) unless stated.
      - ``bank_unit_doubled``: code0's bank capacitor drawn at twice a unit. The model's straight bank
        then places the template at the check code 9 to 25 ps from where the channel puts it (design
        notes 5.17 and 5.18).
-     - the fault, caught by ``model_agreement`` at all four corners (64, 655, 106 and 39% in a
-       design run).
+     - the fault, caught by ``model_agreement`` at all four corners (52, 2053, 149 and 41% in
+       ``signoff sim signoff/dolir.toml model`` on a patched copy, with the delay fitted to the odd
+       part of the multiplier's charge, design note 5.22).
    * - 22
      - The bit-error benches ran on committed schematic parameters and left the offset out.
      - serious

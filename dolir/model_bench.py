@@ -5,8 +5,8 @@
 
 Block runs at the corner give the model's parameters: quiet bits of model_mult at rx_code, its
 neighbour and a check code (template centres and delay step), model_gain (the multiplier's G(x) over a
-held template, and its pole), model_mult with received pulses (the delay of the received pulse to the
-multiplication, fitted to the multiplier's charge at three placements), and model_channel with charge
+held template, and its pole), model_mult with received pulses of both signs (the delay of the received
+pulse to the multiplication, fitted to the odd part of the multiplier's charge at three placements), and model_channel with charge
 injected on the integration nodes (capacitance, growth and window, offset and az residue, and the
 template at the triode drains in a quiet bit). The same channel run then takes received monocycles of
 +/-10 and +/-20 mV within one delay step of the centre at rx_code, and three more at the check code on
@@ -206,17 +206,25 @@ def fit_delay(time, drain, gain, pole, moments, peak, charges):
 
 
 def mult_run(setting, vdd, rx_code, centre, step, gain, pole):
-    """The fitted delay of the received pulse, from the multiplier block and its template in a quiet bit."""
+    """The fitted delay of the received pulse, from the multiplier block and its template in a quiet bit.
+
+    Each placement takes a positive and a negative pulse, and the delay is fitted to the odd part of the
+    charge, half their difference: the model is linear in the received pulse, and the even part (the
+    pulse's square through the triodes, some 2 % of a late bit's charge) would pull the fit.
+    """
     placements = (-1.0, 0.0, 1.0)
-    pulses = [(2 + index, MULT_PEAK, centre + shift * step) for index, shift in enumerate(placements)]
-    count = 2 + len(placements)
+    signs = (1, -1)
+    pulses = [(2 + index, sign * MULT_PEAK, centre + shift * step)
+              for index, (sign, shift) in enumerate((sign, shift) for sign in signs for shift in placements)]
+    count = 2 + len(pulses)
     write_sources(setting.folder, vdd, [rx_code] * count, pulses=pulses)
     spice.run(setting, "mult", [*spice.deck_body(ROOT / "benches/model_mult.sp"), *mult_control(count)], minutes=10)
     grid, rows = mult_bits(setting, vdd, "mult", count)
     quiet_charge, template = rows[1]
-    charges = np.array([charge for charge, _ in rows[2:]]) - quiet_charge
+    signed = np.array([charge for charge, _ in rows[2:]]).reshape(len(signs), len(placements)) - quiet_charge
+    charges, even = (signed[0] - signed[1]) / 2, (signed[0] + signed[1]) / 2
     delay, modelled = fit_delay(grid, template, gain, pole, [centre + shift * step for shift in placements], MULT_PEAK, charges)
-    return delay, charges, modelled
+    return delay, charges, even, modelled
 
 
 # ----------------------------------------------------------------------------------------------------
@@ -331,9 +339,9 @@ def parameters(setting, rx_code, vdd, references=()):
     centres, step = template_run(setting, vdd, rx_code, [code for code, _, _ in references])
     centre = centres[rx_code]
     g1, g3, pole = gain_run(setting)
-    delay, charges, modelled = mult_run(setting, vdd, rx_code, centre, step, (g1, g3), pole)
-    print(f"multiplier charge at -1, 0, +1 steps: transistors {np.round(charges * 1e15, 3)} fC, "
-          f"fit {np.round(modelled * 1e15, 3)} fC, delay {delay * 1e12:.1f} ps")
+    delay, charges, even, modelled = mult_run(setting, vdd, rx_code, centre, step, (g1, g3), pole)
+    print(f"multiplier charge at -1, 0, +1 steps, odd part: transistors {np.round(charges * 1e15, 3)} fC, "
+          f"fit {np.round(modelled * 1e15, 3)} fC, delay {delay * 1e12:.1f} ps; even part {np.round(even * 1e15, 3)} fC")
     pulses = [(code, peak, centre + (code - rx_code + shift) * step) for code, peak, shift in references]
     grid, template, integration, values = channel_run(setting, vdd, rx_code, centre, pulses)
     params = model.ModelParameters(
