@@ -133,11 +133,13 @@ The figures of this datasheet hold under the conditions below. The preamble must
 4. Electrical characteristics
 =============================
 
-The figures below come from one whole run of ``signoff run signoff/dolir.toml`` (run folder
-``build/main/full3``), whose link bench was repeated once the machine was free, by ``signoff sim
-signoff/dolir.toml link`` at each corner (run folders ``build/main/lk_<corner>``). The core (mult and
-integ) is its extracted layout, capacitance only, in every bench; bias, tgen, phases and comp are
-schematics with junction areas and estimated wire loads. Noise and snr are estimates from
+The figures below come from the last clean-clone run of ``.ci/run`` (``time bash .ci/run`` on a
+fresh clone, whose ``signoff run signoff/dolir.toml`` writes build/signoff/dolir), unless a row says
+otherwise. The core (mult and integ) is its extracted layout, capacitance only, in every bench, as the
+project's own netlist: Magic's extraction with each drawn multi-finger device merged back into one
+instance (``make extracted``, design note 5.10); bias, tgen, phases and comp are schematics with
+junction areas and estimated wire loads. The 10 mV link runs at typ only, as the specification sets
+it; the power at the other corners comes from their 20 mV runs. Noise and snr are estimates from
 ``.noise``, because ngspice's devices are silent in transient. The corners are those of
 ``signoff/dolir.limits.toml``: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives),
 slow_hot (ss, 1.08 V, 70 C, wcs passives) and fast_cold (ff, 1.32 V, 0 C, bcs passives).
@@ -156,9 +158,9 @@ slow_hot (ss, 1.08 V, 70 C, wcs passives) and fast_cold (ff, 1.32 V, 0 C, bcs pa
    * - Bits correct of 64 after the preamble, 10 mV peak (link)
      - 64 at typ
      - 64
-     - 64
-     - 64
-     - 64
+     -
+     -
+     -
      - extracted
    * - Bits correct of 64 after the preamble, 20 mV peak (link)
      - 64
@@ -169,31 +171,31 @@ slow_hot (ss, 1.08 V, 70 C, wcs passives) and fast_cold (ff, 1.32 V, 0 C, bcs pa
      - extracted
    * - Supply power over the data bits, mW (link)
      - <= 5 at typ
-     - 4.29
+     - 4.30
      - 3.56
      - 3.39
-     - 5.29
+     - 5.31
      - extracted
    * - Eye, smallest signed outp - outn at the strobe, 10 mV, mV (link)
      -
-     - 8.83
-     - 6.51
-     - 4.84
      - 10.2
+     -
+     -
+     -
      - extracted
    * - Eye, 20 mV, mV (link, own row)
      - >= 5
-     - 18.1
-     - 13.4
-     - 7.90
-     - 20.9
+     - 20.5
+     - 14.7
+     - 9.01
+     - 23.9
      - extracted
    * - Kept code against the code of the pulse, 10 mV (link)
      -
      - 1
-     - 0
-     - 1
-     - 1
+     -
+     -
+     -
      - extracted
    * - Kept code against the code of the pulse, 20 mV (link, own row)
      - <= 1
@@ -202,76 +204,76 @@ slow_hot (ss, 1.08 V, 70 C, wcs passives) and fast_cold (ff, 1.32 V, 0 C, bcs pa
      - 0
      - 1
      - extracted
-   * - CPU time of one 96-bit link run, s
+   * - CPU time of one 98-bit link run in CI, s
      -
-     - 1127 to 1133
-     - 1127 to 1138
-     - 1092 to 1097
-     - 1118 to 1126
+     - 2176 to 2202
+     - 2200
+     - 2109
+     - 2206
      - extracted
    * - Multiplier bandwidth, RF port to output current, GHz (mult_ac)
      - >= 5
-     - 25.6
-     - 26.9
-     - 23.6
-     - 27.7
+     - 27.6
+     - 28.6
+     - 25.2
+     - 29.9
      - extracted
    * - Multiplier G at the template peak, mS (mult_ac)
      -
-     - 7.51
-     - 8.23
-     - 6.76
-     - 8.36
+     - 8.11
+     - 8.82
+     - 7.24
+     - 8.92
      - extracted
    * - Input-referred noise at 4 GHz, nV/rtHz (noise, .noise)
      - <= 5
-     - 3.85
-     - 3.34
-     - 4.32
-     - 3.47
+     - 3.56
+     - 3.12
+     - 4.02
+     - 3.25
      - extracted
    * - Auto-zero residue of a 20 mV step after 5 ns, % (az_step)
      - <= 1
-     - 0.015
-     - 0.048
-     - 0.062
-     - 0.0012
+     - 0.014
+     - 0.046
+     - 0.059
+     - 0.0011
      - extracted
    * - Window growth, rst opening to strobe (window_gain)
      - <= 2
-     - 0.76
-     - 0.48
-     - 0.37
-     - 1.09
+     - 0.73
+     - 0.44
+     - 0.34
+     - 1.08
      - extracted
    * - Template spectral peak, GHz, codes 0 to 7 (template)
      - 3.1 to 10.6
-     - 5.54
-     - 3.91 to 3.92
-     - 3.89
-     - 7.34 to 7.35
+     - 5.71 to 5.72
+     - 4.01
+     - 3.98
+     - 7.63 to 7.64
      - schematic tgen, extracted load
    * - Template generator power, uW (template)
      -
-     - 201 to 204
+     - 202 to 204
      - 155 to 157
      - 156 to 158
      - 259 to 262
      - schematic
    * - Model against transistors, worst error of outp - outn, % (model)
      - <= 10
-     - 2.88
-     - 6.61
-     - 2.91
-     - 3.81
+     - 3.01
+     - 7.59
+     - 3.22
+     - 2.28
      - model, extracted
    * - Core bandwidth alone, GHz (core_ac, ``signoff/core.toml``)
      - >= 5
+     - 23.7
+     - 24.9
+     - 21.8
      - 25.6
-     - 26.9
-     - 23.6
-     - 27.7
-     - extracted
+     - extracted, Magic's netlist
 
 5. Per-bit noise and bit-error rate
 ===================================
@@ -279,8 +281,9 @@ slow_hot (ss, 1.08 V, 70 C, wcs passives) and fast_cold (ff, 1.32 V, 0 C, bcs pa
 The bit_noise bench estimates the noise of one decision at the comparator pins. A ``.noise`` run of
 the core at rest sizes seeded current sources at the integration nodes and switches, which then run
 through 30 quiet bits of the whole phase sequence, so the auto-zero sample and the window both
-appear; the comparator's input noise is added in RSS. The table gives the run of
-``build/main/full3`` on the extracted core.
+appear; the comparator's input noise is added in RSS. bit_noise also gives the upper one-sided 95%
+confidence bound of sigma over its 30 bits (1.28 times the estimate) and the snr on it. The table
+gives the clean-clone CI run on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -292,31 +295,46 @@ appear; the comparator's input noise is added in RSS. The table gives the run of
      - slow_hot
      - fast_cold
    * - Noise sigma at the pins, 20 mV run, mV
-     - 1.62
-     - 1.81
-     - 1.82
-     - 1.34
+     - 1.66
+     - 1.84
+     - 1.87
+     - 1.40
+   * - Its upper 95% bound over 30 bits, mV
+     - 2.12
+     - 2.35
+     - 2.38
+     - 1.79
    * - Aligned signal at the pins, 20 mV, mV
-     - 16.9
-     - 13.2
-     - 9.84
-     - 20.0
+     - 19.4
+     - 14.3
+     - 10.7
+     - 23.7
    * - snr at 20 mV (own row, at least 3.7)
-     - 10.4
-     - 7.27
-     - 5.40
-     - 14.9
+     - 11.7
+     - 7.75
+     - 5.74
+     - 16.9
+   * - snr on the bound at 20 mV (own row, at least 3.7)
+     - 9.15
+     - 6.06
+     - 4.49
+     - 13.3
    * - snr at 10 mV (own row, at least 3.7)
-     - 5.21
+     - 5.87
+     -
+     -
+     -
+   * - snr on the bound at 10 mV (own row, at least 3.7)
+     - 4.60
      -
      -
      -
 
 The signal scales with the input and the noise does not, so the error rate of one bit from noise
 alone is Q(snr) at any amplitude, with snr scaled from the 20 mV run. The plot
-(``doc/bit_error_amplitude.png``, drawn by ``tools/datasheet_plots.py`` from ``build/main/full3``)
+(``doc/bit_error_amplitude.png``, drawn by ``tools/datasheet_plots.py`` from the clean-clone CI run)
 leaves out the offset of section 6, which shifts each curve by the offset over the signal per mV. At
-10 mV the rate is about 1e-7 at typ and 4e-3 at slow_hot.
+10 mV the rate is about 2e-9 at typ, 5e-5 at slow_cold and 2e-3 at slow_hot.
 
 .. image:: bit_error_amplitude.png
 
@@ -324,8 +342,8 @@ leaves out the offset of section 6, which shifts each curve by the offset over t
 =========
 
 The correlation offset is the signed RF amplitude at which the decision turns, found by a binary
-search of one bit of the channel at rx_code over fixed-seed mismatch samples, untrimmed (offset
-bench, extracted core, ``build/main/full3``).
+search of the channel at rx_code over fixed-seed mismatch samples, untrimmed, one transient a
+sample whose decisions come from bits 2 to 8 (offset bench, extracted core, the clean-clone CI run).
 
 .. list-table::
    :header-rows: 1
@@ -336,18 +354,27 @@ bench, extracted core, ``build/main/full3``).
      - Limit
      - Samples
    * - Offset sigma at typ, mV
-     - 3.39
+     - 3.75
      - <= 4
      - 30
+   * - Offset mean at typ, mV (own rows)
+     - +0.10
+     - -1 to +1
+     - 30
    * - Offset sigma at slow_hot, mV (own row)
-     - 6.01
+     - 7.21
      - <= 4
      - 10, not met
+   * - Offset mean at slow_hot, mV
+     - -1.25
+     -
+     - 10
 
 At slow_hot the gain from the RF port to the comparator pins is 0.49 against 0.85 at typ, because
 the integration nodes leak (window growth 0.37), so the offsets of the comparator and of the template
 drive weigh more there. With the same 10 draws, the comparator's mismatch alone off gives 3.99 mV
-and that of tgen and bias off gives 4.50 mV. A comparator with its input pair and latch NMOS twice as
+and that of tgen and bias off gives 4.50 mV (both on Magic's netlist of the earlier core, 6.01 mV
+with all mismatch on). A comparator with its input pair and latch NMOS twice as
 large was tried on the schematic (10 seeds at slow_hot, ``tools/sim.py benches/offset.sp``): 6.41 mV
 against 5.63 mV with the present comparator, because its input capacitance lowers the coupling
 divider, so it was not kept. The row stays open (``signoff/pending``).
@@ -357,14 +384,14 @@ divider, so it was not kept. The row stays open (``signoff/pending``).
 
 The template generator makes tp - tn from an inverter chain, a NAND and a MOS-capacitor CR stage;
 the delay bank moves it by one step a code. The spectra of one pulse at every code and corner
-(template bench, schematic tgen loaded by the extracted core, ``build/main/full3``) are drawn in
-``doc/template_spectra.png`` by ``tools/datasheet_plots.py``. Their peaks lie between 3.89 and 7.35
+(template bench, schematic tgen loaded by the extracted core, the clean-clone CI run) are drawn in
+``doc/template_spectra.png`` by ``tools/datasheet_plots.py``. Their peaks lie between 3.98 and 7.64
 GHz and move by less than 0.02 GHz over the codes. The grey band is 3.1 to 10.6 GHz.
 
 .. image:: template_spectra.png
 
-The delay step and the template centre of rx_code, from the template bench at two codes in the model
-bench, are listed below.
+The delay step and the template centre of rx_code, from quiet bits of the multiplier block at rx_code
+and its neighbour in the model bench (clean-clone CI run), are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -381,15 +408,15 @@ bench, are listed below.
      - 6
      - 1
    * - Delay step, ps
-     - 15.5
+     - 15.1
      - 29.5
-     - 26.0
+     - 25.5
      - 11.0
    * - Template centre after the clock edge, ns
-     - 1.375
-     - 2.051
-     - 2.183
-     - 0.911
+     - 1.378
+     - 2.056
+     - 2.187
+     - 0.914
 
 8. Real-number model
 ====================
@@ -413,15 +440,16 @@ comes from block runs at the corner, made by the model bench (``dolir/model_benc
        low-frequency gain and -3 dB point of the differential short-circuit current
    * - delay
      - ``benches/model_mult.sp``: tgen and core with the integration nodes held; charge of the
-       output current for pulses at -1, 0 and +1 steps, fitted on a 0.1 ps grid
+       output current for pulses of both signs at -1, 0 and +1 steps, the delay fitted on a 0.1 ps
+       grid to the odd part, half the difference of the two signs (design note 5.22)
    * - template, C, growth, window, offset, residue
      - ``benches/model_channel.sp``: the channel at rx_code with the RF quiet and charge injected
        at three times on the integration nodes; the template is that of the quiet bit, as the
        swing of the integration nodes shapes it (design note 5.8)
    * - step, centre
-     - ``benches/template.sp`` at rx_code and one neighbour
+     - ``benches/model_mult.sp``: quiet bits at rx_code and one neighbour
 
-The parameters at each corner, extracted core (``build/main/full3``), are listed below.
+The parameters at each corner, extracted core (clean-clone CI run), are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -433,57 +461,60 @@ The parameters at each corner, extracted core (``build/main/full3``), are listed
      - slow_hot
      - fast_cold
    * - g1, mS/V
-     - 71.3
-     - 81.3
-     - 68.4
-     - 72.2
+     - 73.1
+     - 83.1
+     - 70.0
+     - 74.1
    * - g3, mS/V^3
+     - -526
+     - -647
+     - -519
      - -514
-     - -634
-     - -508
-     - -501
    * - Pole, GHz
-     - 16.2
-     - 16.3
-     - 15.3
-     - 17.0
+     - 18.8
+     - 19.0
+     - 17.8
+     - 19.8
    * - Delay, ps
-     - 2.3
-     - 2.3
-     - 2.6
-     - 2.2
+     - 2.1
+     - 2.0
+     - 2.1
+     - 2.1
    * - Integration capacitance, fF
-     - 375
-     - 411
-     - 399
-     - 369
+     - 359
+     - 388
+     - 377
+     - 352
    * - Growth, 1/ns
-     - -0.356
-     - -0.582
-     - -0.711
-     - +0.053
+     - -0.394
+     - -0.622
+     - -0.777
+     - +0.055
    * - Window, ns after the clock edge
      - 0.852 to 1.943
      - 1.267 to 2.921
      - 1.387 to 3.067
-     - 0.544 to 1.307
+     - 0.543 to 1.306
    * - Offset at the pins, mV
-     - -0.551
-     - -0.339
-     - -0.291
-     - -0.583
+     - +0.194
+     - +0.064
+     - +0.040
+     - +0.473
 
-The same bench then runs eight reference bits through the channel on transistors (+/-10 and
-+/-20 mV, placed -1 to +1 step from the centre) and the model on the same pulses at the same code.
-The worst error of outp - outn at the strobe is 2.88, 6.61, 2.91 and 3.81 % at typ, slow_cold,
-slow_hot and fast_cold, against a limit of 10 %. The largest errors fall on the bits placed one step
-late, where the correlation is smallest.
+The same channel run then takes eight reference bits at rx_code (+/-10 and +/-20 mV, placed -1 to +1
+step from the centre) and three at the check code on rx_code's other side, on transistors, and the
+model runs the same pulses at the same codes. The worst error of outp - outn at the strobe is 3.01,
+7.59, 3.22 and 2.28 % at typ, slow_cold, slow_hot and fast_cold, against a limit of 10 %. The largest
+errors fall on the bits placed one step late, where the correlation is smallest and the even part of
+the multiplier's charge, which the linear model leaves out, weighs most.
 
-The model's bit-error rates come from ``tests/cases/model_typ.params``, made by ``make model-params``
-from the model bench and bit_noise at typ on the schematic, so the receiver's own noise (2.40 mV rms
-a bit at the pins, an estimate from ``.noise``) and its offset stay in. White noise is added at the
-RF port, and Eb is the received energy of one bit there. The model_ber bench of the sign-off run
-(``signoff run signoff/dolir.toml``, 30,000 bits a point) gives the figures below.
+The model_ber bench runs the model bench's block simulations at typ itself, through the sign-off's
+netlist, so its parameters are those of the extracted core, and takes the receiver's per-bit noise
+from bit_noise's own ``.noise`` run through the model's window response, with the comparator's input
+noise in RSS (1.55 mV rms a bit at the pins, an estimate, design note 5.21). White noise is added at
+the RF port, and Eb is the received energy of one bit there. It also runs the AWGN points with an
+offset of 3.4 and 6.8 mV at the port added, about one and two sigma of the offset at typ. The
+clean-clone CI run (30,000 bits a point) gives the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -493,19 +524,26 @@ RF port, and Eb is the received energy of one bit there. The model_ber bench of 
      - Value
      - Limit
    * - Eb/N0 at a bit-error rate of 1e-3, AWGN, dB
-     - 7.61
+     - 7.82
      -
    * - AWGN loss against ideal antipodal signalling (6.79 dB), dB
-     - 0.82
+     - 1.03
      - <= 2 (stretch)
-   * - Bit-error rate over 100 LOS realisations at 7.61 dB, 64 data bits each
-     - 0.297
+   * - The same with 3.4 mV of offset at the port, dB
+     - 2.26
+     -
+   * - The same with 6.8 mV of offset at the port, dB
+     - 4.64
+     -
+   * - Bit-error rate over 100 LOS realisations at 7.82 dB, 64 data bits each
+     - 0.304
      - printed (stretch)
 
 The loss comes from the receiver's own noise and from the template, whose shape differs from the
 received monocycle. A Gaussian estimate from the model's noiseless correlation, which holds because
-the model is linear in the port voltage, puts 1e-3 at 7.39 dB (a loss of 0.60 dB), within the
-counting error of 30,000 bits.
+the model is linear in the port voltage, puts 1e-3 at 7.95 dB (a loss of 1.16 dB), within the
+counting error of 30,000 bits. Each sigma of offset costs about 1.2 to 1.3 dB more, so at 10 mV the
+offset, not the noise, sets how far the margin reaches (section 6).
 
 Over the LOS channel the receiver captures only the paths that fall in its one template, and in
 about half of the realisations the first path arrives with its sign inverted, so the search keeps a code
@@ -661,7 +699,7 @@ at most 5 ns after the rising edge and want code and locked 2 ns before the next
 
 The supply power of each block was measured in the design run ``benches/power_blocks.sp`` at typ
 (``python3 tools/sim.py benches/power_blocks.sp --corner typ``, schematic, RF quiet, two bits after a
-warm-up bit), with each block on its own supply ammeter.
+warm-up bit, run again on the design as committed), with each block on its own supply ammeter.
 
 .. list-table::
    :header-rows: 1
@@ -671,8 +709,8 @@ warm-up bit), with each block on its own supply ammeter.
      - Power, uW
      - Share, %
    * - core (mult and integ)
-     - 3793
-     - 89.4
+     - 3789
+     - 89.2
    * - tgen
      - 202
      - 4.8
@@ -680,16 +718,16 @@ warm-up bit), with each block on its own supply ammeter.
      - 180
      - 4.2
    * - comp
-     - 32
+     - 30
      - 0.7
-   * - phases
-     - 11
-     - 0.3
+   * - phases (with the five delay cells of the resets)
+     - 22
+     - 0.5
    * - reference current, 20 uA from vdd
      - 24
      - 0.6
    * - total
-     - 4242
+     - 4247
      - 100
 
 The link bench's supply power at typ, over the data bits on the extracted core, is in section 4.
@@ -744,6 +782,9 @@ capacitors are compact.
 12. Open items
 ==============
 
-``signoff/pending`` lists what is not met. The offset sigma at slow_hot (section 6) is 6.01 mV
-against 4 after three attempts, and the two-step auto-zero has had no independent review. The LOS
-bit-error rate is printed and gates nothing.
+``signoff/pending`` lists what is not met. The offset sigma at slow_hot (section 6) is 7.21 mV
+against 4 on the own netlist of the present core, 6.01 mV at best on Magic's netlist of the earlier
+one, after three attempts. CI takes 406.6 CPU minutes against its budget of 200 (README, run time).
+Signoff's own extraction gives the shorted switch dummies a false source area, which the project's
+netlist corrects (``tool_shorted_dummy_area``). The LOS bit-error rate is printed and gates nothing.
+The two-step auto-zero has had its independent review (``doc/design_review.rst``, section 4).

@@ -646,3 +646,18 @@ Delay at typ, slow_cold, slow_hot and fast_cold 2.1, 2.0, 2.1 and 2.1 ps (1.9, 1
 before); worst errors 3.01, 7.59, 3.22 and 2.28% (3.40, 12.12, 5.52 and 2.03% before). The even part,
 0.02 to 0.15 fC, is printed and left out of the model. Runs: ``signoff sim signoff/dolir.toml model``
 at the four corners, before and after, on the own netlist of the mirrored core.
+
+5.23 The later resets made the link dearer
+------------------------------------------
+Symptom: in the last clean-clone CI each 98-bit link run took 2109 to 2206 s of CPU, about 36
+minutes, against about 24 in the CI that the review of the built channel timed, and the whole CI
+took 406.6 CPU minutes against 377. Cause: the five ``sg13g2_dlygate4sd3_1`` cells that close az,
+azc and rst after the comparator has decided (design note 3.7). Each holds four inverters, two of
+them with 0.5 um channels and slow edges, and they switch twice a bit. The link deck of that CI cut
+to 10 bits at typ and 20 mV took 220 s of CPU and 17,974 time points; with the phases of before the
+delay cells, 145 s and 14,857 points; with the comparator of before its smaller bootstrap, 214 s;
+without KLU, 225 s. Not fixed: a delay of 1.6 to 3.4 ns after the strobe with fewer and faster
+nodes (a shorter chain, or a later stage of a chain that already switches) is the lever, and would
+save about a third of the link's CPU, some 60 CPU minutes of CI; it needs ``comp_decision`` and the
+crossings run again. Runs: the link deck of the CI cut to 10 bits, four variants, one at a time on
+an idle core each.

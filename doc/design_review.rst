@@ -198,7 +198,8 @@ and found it sound.
        followers load the template drive.
      - the review of the first cut (follower source pole 19 GHz at slow_hot); ``mult_bw`` at every
        corner.
-   * - Two-step auto-zero with the phase azc, closed from tap3 to the falling clock edge
+   * - Two-step auto-zero with the phase azc, closed from tap3 (later, five delay cells after it) to
+       the falling clock edge
      - Finding 11: the frozen az sample dominated the per-bit noise.
      - ``az_settling`` and ``bit_noise`` at every corner; the review of the built channel.
    * - The search chooses its kept code a bit ahead, for both values of the last preamble bit
@@ -296,8 +297,11 @@ note 5.10) unless stated.
      - serious
      - The own netlist, one transient an offset sample, a step schedule for the template bench, KLU,
        faults on short benches (design notes 5.10 to 5.16); the link's deck kept, as every cheaper form
-       was less accurate (design note 5.11).
-     - ``time bash .ci/run`` on a clean clone, CPU and wall time in the README.
+       was less accurate (design note 5.11). Not met: the last clean clone took 406.6 CPU minutes and
+       64.1 minutes on 8 cores, the link's runs made dearer by the later resets' delay cells (design
+       note 5.23).
+     - ``time bash .ci/run`` on a clean clone, CPU and wall time in the README; pending row
+       ``ci_cpu_budget``.
    * - 24
      - The search cannot resolve the channel's polarity.
      - moderate
@@ -314,8 +318,8 @@ note 5.10) unless stated.
      - The CPU row could not be met even in principle by the plan's own ceilings.
      - serious
      - At most 200 CPU minutes as built and 230 with the later modes, a mode's transistor rows at one
-       corner in CI.
-     - ``time bash .ci/run`` on a clean clone.
+       corner in CI. Not met as built (finding 23).
+     - ``time bash .ci/run`` on a clean clone; pending row ``ci_cpu_budget``.
    * - 31
      - bit_noise read 1.47 to 2.18 mV with three seeds of its sources, so its snr rows had less margin
        than they showed.
