@@ -548,8 +548,12 @@ offset, not the noise, sets how far the margin reaches (section 6).
 Over the LOS channel the receiver captures only the paths that fall in its one template, and in
 about half of the realisations the first path arrives with its sign inverted, so the search keeps a code
 about four steps early, where the template's other lobe correlates weakly. The rate therefore stays
-high at every Eb/N0. The curves of ``make ber`` (100,000 bits a point over AWGN, 200 realisations of 256 data bits a point over the LOS channel, run folder ``build/ber``) are drawn in ``doc/ber_model.png`` by
-``tools/datasheet_plots.py``.
+high at every Eb/N0. The curves of ``make ber`` on the design as committed (100,000 bits a point
+over AWGN, 200 realisations of 256 data bits a point over the LOS channel, run folder ``build/ber``)
+are drawn in ``doc/ber_model.png`` by ``tools/datasheet_plots.py``. That run takes its parameters from
+the model bench's block runs at typ on the schematic, outside signoff, so its noise is 2.17 mV a bit
+at the pins against 1.55 mV on the extracted core, with a larger signal as well; it reaches 1e-3 at
+about 7.9 dB (between its points at 7 and 8 dB) against 7.82 dB in the CI's run.
 
 .. image:: ber_model.png
 
@@ -568,89 +572,88 @@ correlation, and the ideal column is Q(sqrt(2 Eb/N0)).
      - Ideal
    * - AWGN
      - 4
-     - 1682 of 100000
-     - 0.0168
-     - 0.0169
+     - 2165 of 100000
+     - 0.0216
+     - 0.0219
      - 0.0125
    * - AWGN
      - 5
-     - 881 of 100000
-     - 0.00881
-     - 0.00882
+     - 1188 of 100000
+     - 0.0119
+     - 0.0121
      - 0.00595
    * - AWGN
      - 6
-     - 410 of 100000
-     - 0.0041
-     - 0.00403
+     - 587 of 100000
+     - 0.00587
+     - 0.00588
      - 0.00239
    * - AWGN
      - 7
-     - 173 of 100000
-     - 0.00173
-     - 0.00156
+     - 250 of 100000
+     - 0.0025
+     - 0.00246
      - 0.000773
    * - AWGN
      - 8
-     - 68 of 100000
-     - 0.00068
-     - 0.000499
+     - 91 of 100000
+     - 0.00091
+     - 0.000858
      - 0.000191
    * - AWGN
      - 9
-     - 15 of 100000
-     - 0.00015
-     - 0.000127
+     - 20 of 100000
+     - 0.0002
+     - 0.000241
      - 3.36e-05
    * - AWGN
      - 10
-     - 1 of 100000
-     - 1e-05
-     - 2.47e-05
+     - 5 of 100000
+     - 5e-05
+     - 5.25e-05
      - 3.87e-06
    * - LOS
      - 6
-     - 16819 of 51200
-     - 0.329
+     - 16962 of 51200
+     - 0.331
      - 
      - 0.00239
    * - LOS
      - 9
-     - 13600 of 51200
-     - 0.266
+     - 13769 of 51200
+     - 0.269
      - 
      - 3.36e-05
    * - LOS
      - 12
-     - 10362 of 51200
-     - 0.202
+     - 10239 of 51200
+     - 0.2
      - 
      - 9.01e-09
    * - LOS
      - 15
-     - 7589 of 51200
-     - 0.148
+     - 7251 of 51200
+     - 0.142
      - 
      - 9.12e-16
    * - LOS
      - 18
-     - 5551 of 51200
-     - 0.108
+     - 5315 of 51200
+     - 0.104
      - 
      - 1.4e-29
    * - LOS
      - 21
-     - 4226 of 51200
-     - 0.0825
+     - 4127 of 51200
+     - 0.0806
      - 
      - 5.3e-57
    * - LOS
      - 24
-     - 3420 of 51200
-     - 0.0668
+     - 3196 of 51200
+     - 0.0624
      - 
      - 1.44e-111
-
 
 9. Acquisition search
 =====================
