@@ -6,15 +6,16 @@
 Block runs at the corner give the model's parameters: quiet bits of model_mult at rx_code, its
 neighbour and a check code (template centres and delay step), model_gain (the multiplier's G(x) over a
 held template, and its pole), model_mult with received pulses of both signs (the delay of the received
-pulse to the multiplication, fitted to the odd part of the multiplier's charge at three placements), and model_channel with charge
-injected on the integration nodes (capacitance, growth and window, offset and az residue, and the
-template at the triode drains in a quiet bit). The same channel run then takes received monocycles of
-+/-10 and +/-20 mV within one delay step of the centre at rx_code, and three more at the check code on
-rx_code's other side, where the model places the template by its straight bank. The model runs the
-same bits at the same codes. Prints corr_error_pct, the worst error of the model's outp - outn at the
-strobe.
+pulse to the multiplication, fitted to the odd part of the multiplier's charge at three placements),
+and model_channel with charge injected on the integration nodes (capacitance, growth and window,
+offset and az residue, and the template at the triode drains in a quiet bit). The same channel run
+then takes received monocycles of +/-10 and +/-20 mV within one delay step of the centre at rx_code,
+and three more at the check code on rx_code's other side, where the model places the template by its
+straight bank. The model runs the same bits at the same codes. Prints corr_error_pct, the worst error
+of the model's outp - outn at the strobe.
 """
 import argparse
+import itertools
 import sys
 from pathlib import Path
 
@@ -209,13 +210,13 @@ def mult_run(setting, vdd, rx_code, centre, step, gain, pole):
     """The fitted delay of the received pulse, from the multiplier block and its template in a quiet bit.
 
     Each placement takes a positive and a negative pulse, and the delay is fitted to the odd part of the
-    charge, half their difference: the model is linear in the received pulse, and the even part (the
-    pulse's square through the triodes, some 2 % of a late bit's charge) would pull the fit.
+    charge, half their difference: the model is linear in the received pulse, and the even part, the
+    same for either sign and 1 to 5 % of the charge one step late, would pull the fit.
     """
     placements = (-1.0, 0.0, 1.0)
     signs = (1, -1)
     pulses = [(2 + index, sign * MULT_PEAK, centre + shift * step)
-              for index, (sign, shift) in enumerate((sign, shift) for sign in signs for shift in placements)]
+              for index, (sign, shift) in enumerate(itertools.product(signs, placements))]
     count = 2 + len(pulses)
     write_sources(setting.folder, vdd, [rx_code] * count, pulses=pulses)
     spice.run(setting, "mult", [*spice.deck_body(ROOT / "benches/model_mult.sp"), *mult_control(count)], minutes=10)
