@@ -1,7 +1,8 @@
 * ----------------------------------------------------------------------------------------------------
 * phases.spice: auto-zero, reset and strobe phases from the taps
 * ----------------------------------------------------------------------------------------------------
-* Kit standard cells only. A high az or rst closes the switches that it names; stb high evaluates.
+* Kit standard cells, and a kit resistor and MIM capacitor for the reset delay. A high az or rst
+* closes the switches that it names; stb high evaluates.
 * Each phase opens on its tap, so the window follows the delay code. az, azc and rst close on tap3
 * delayed, after the comparator has decided. stb also needs clk, so the comparator precharges at the
 * falling clock edge whatever the code.
@@ -10,13 +11,14 @@
 
 * tap3 delayed and inverted
 * On tap3 itself az and rst closed 0.3 to 0.8 ns after the strobe, while a quiet bit takes up to 2 ns
-* to decide at 1.08 V. Five delay cells close az, azc and rst 1.6 ns (fast_cold) to 3.4 ns (slow_hot)
-* after the strobe, and az still closes 15 ns or more before the next window opens.
-xtap3d1    tap3d1 tap3         vdd vss sg13g2_dlygate4sd3_1   $ 0.35 ns typ, 0.51 ns slow_hot; one gate input per tap, chain load stays even
-xtap3d2    tap3d2 tap3d1       vdd vss sg13g2_dlygate4sd3_1   $ as xtap3d1
-xtap3d3    tap3d3 tap3d2       vdd vss sg13g2_dlygate4sd3_1   $ as xtap3d1
-xtap3d4    tap3d4 tap3d3       vdd vss sg13g2_dlygate4sd3_1   $ as xtap3d1
-xtap3d5    tap3d  tap3d4       vdd vss sg13g2_dlygate4sd3_1   $ as xtap3d1
+* to decide at 1.08 V. An RC delay closes az, azc and rst 1.7 ns (fast_cold) to 3.7 ns (slow_cold)
+* after the strobe, 0.96 ns or more after the slowest quiet decision, and az still closes 14.7 ns or
+* more before the next window. One slow node in place of a chain of kit delay cells: the chain's
+* twenty stages and their slow edges cost the channel's transient about half its time.
+xtap3buf   tap3r  tap3         vdd vss sg13g2_inv_1   $ one gate input on the tap, chain load stays even; drives the RC
+xtap3r     tap3r  tap3rc  vss  rhigh    w=0.5u  l=3.6u      $ 12 kohm as in mult; longer with the slow passives of the slow corners
+xtap3c     tap3rc vss          cap_cmim w=10.7u l=10.7u     $ about 175 fF: RC about 2.1 ns, the first reset 2.4 ns after the strobe at typ
+xtap3sq    tap3d  tap3rc       vdd vss sg13g2_inv_1   $ squares the RC ramp
 xtap3inv   tap3n  tap3d        vdd vss sg13g2_inv_1
 
 * auto-zero: closed outside tap0 to tap3 delayed
@@ -46,10 +48,7 @@ cw_rst     rst    vss  4f   $ estimated wire load
 cw_rstb    rstb   vss  4f   $ estimated wire load
 cw_stb     stb    vss  6f   $ estimated wire load
 cw_stbb    stbb   vss  2f   $ estimated wire load
-cw_tap3d1  tap3d1 vss  1f   $ estimated wire load, abutted delay cells
-cw_tap3d2  tap3d2 vss  1f   $ estimated wire load, abutted delay cells
-cw_tap3d3  tap3d3 vss  1f   $ estimated wire load, abutted delay cells
-cw_tap3d4  tap3d4 vss  1f   $ estimated wire load, abutted delay cells
+cw_tap3rc  tap3rc vss  2f   $ estimated wire load, resistor to capacitor
 cw_tap3d   tap3d  vss  1f   $ estimated wire load
 cw_tap3n   tap3n  vss  2f   $ estimated wire load, to two gates
 

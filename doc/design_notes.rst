@@ -345,6 +345,20 @@ Symptom: at slow_hot ``comp_offset`` read 1.41 mV with its reset closing 0.45 ns
 bench's early reset cut into the decision. Fix: the bench resets 3.4 ns after the strobe, as the channel
 does at slow_hot. Run: ``comp_offset`` with seeds 1 to 10 at typ and slow_hot.
 
+3.10 The reset delay as one RC
+------------------------------
+Symptom: the five kit delay cells of note 3.7 made every transient of the channel dearer: a 10-bit
+cut of the link deck took 220 s of CPU against 145 s with the resets on tap3 itself (design note
+5.23). Cause: twenty inverter stages, eight with 0.5 um channels and slow edges, switching twice a
+bit. Fix: tap3 drives a 12 kohm rhigh resistor into a 175 fF MIM capacitor through an inv_1, and a
+second inv_1 squares the ramp: one slow node. The first of az, azc and rst now closes 2.38, 3.69,
+3.27 and 1.70 ns after the strobe at typ, slow_cold, slow_hot and fast_cold (1.6 to 3.4 ns with the
+delay cells), 1.32, 1.97, 1.53 and 0.98 ns after the quiet decision, and az closes 16.5, 14.7, 15.1
+and 17.5 ns before the next window. The RC follows the passives rather than the MOS, so the crossings
+that pair slow MOS with fast passives and the reverse were run again (``doc/crossings.rst``). The
+same 10-bit cut takes 125 s. Runs: ``benches/comp_decision.sp`` at the four corners, the crossings of
+comp_decision, az_step, window_gain and bit_noise, and the 10-bit link cut, on the schematic phases.
+
 4. Bias
 =======
 
@@ -656,8 +670,5 @@ azc and rst after the comparator has decided (design note 3.7). Each holds four 
 them with 0.5 um channels and slow edges, and they switch twice a bit. The link deck of that CI cut
 to 10 bits at typ and 20 mV took 220 s of CPU and 17,974 time points; with the phases of before the
 delay cells, 145 s and 14,857 points; with the comparator of before its smaller bootstrap, 214 s;
-without KLU, 225 s. Not fixed: a delay of 1.6 to 3.4 ns after the strobe with fewer and faster
-nodes (a shorter chain, or a later stage of a chain that already switches) is the lever, and would
-save about a third of the link's CPU, some 60 CPU minutes of CI; it needs ``comp_decision`` and the
-crossings run again. Runs: the link deck of the CI cut to 10 bits, four variants, one at a time on
-an idle core each.
+without KLU, 225 s. Fix: the delay as one RC node (design note 3.10), 125 s for the same cut. Runs:
+the link deck of the CI cut to 10 bits, five variants, each on a core of its own.

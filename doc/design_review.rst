@@ -198,8 +198,8 @@ and found it sound.
        followers load the template drive.
      - the review of the first cut (follower source pole 19 GHz at slow_hot); ``mult_bw`` at every
        corner.
-   * - Two-step auto-zero with the phase azc, closed from tap3 (later, five delay cells after it) to
-       the falling clock edge
+   * - Two-step auto-zero with the phase azc, closed from tap3 (later, tap3 delayed) to the falling
+       clock edge
      - Finding 11: the frozen az sample dominated the per-bit noise.
      - ``az_settling`` and ``bit_noise`` at every corner; the review of the built channel.
    * - The search chooses its kept code a bit ahead, for both values of the last preamble bit
@@ -263,10 +263,11 @@ note 5.10) unless stated.
      - The comparator's inputs were reset 0.33 to 0.78 ns after the strobe, before a quiet bit had
        decided (0.67 to 1.95 ns).
      - moderate
-     - az, azc and rst close five delay cells after tap3, 1.6 to 3.4 ns after the strobe (design note
-       3.7). ``comp_decision`` runs with the channel's own strobe and resets.
-     - ``comp_decision`` at the four corners and the crossings (margin 0.89 ns or more,
-       ``doc/crossings.rst``); ``az_settling`` and ``window_growth``.
+     - az, azc and rst close on tap3 delayed, first by five delay cells (design note 3.7), then by one
+       RC node, 1.7 to 3.7 ns after the strobe (design note 3.10). ``comp_decision`` runs with the
+       channel's own strobe and resets.
+     - ``comp_decision`` at the four corners (margin 0.98 ns or more) and the crossings (0.64 ns or
+       more, ``doc/crossings.rst``); ``az_settling`` and ``window_growth``.
    * - 20
      - The bootstrap lifted dp and dn to 1.85 to 1.87 V at fast_cold, 1.36 to 1.40 V across the input
        pair.
