@@ -172,8 +172,8 @@ slow_hot (ss, 1.08 V, 70 C, wcs passives) and fast_cold (ff, 1.32 V, 0 C, bcs pa
    * - Supply power over the data bits, mW (link)
      - <= 5 at typ
      - 4.30
-     - 3.56
-     - 3.39
+     - 3.57
+     - 3.40
      - 5.31
      - extracted
    * - Eye, smallest signed outp - outn at the strobe, 10 mV, mV (link)
@@ -187,7 +187,7 @@ slow_hot (ss, 1.08 V, 70 C, wcs passives) and fast_cold (ff, 1.32 V, 0 C, bcs pa
      - >= 5
      - 20.5
      - 14.7
-     - 9.01
+     - 9.03
      - 23.9
      - extracted
    * - Kept code against the code of the pulse, 10 mV (link)
@@ -206,10 +206,10 @@ slow_hot (ss, 1.08 V, 70 C, wcs passives) and fast_cold (ff, 1.32 V, 0 C, bcs pa
      - extracted
    * - CPU time of one 98-bit link run in CI, s
      -
-     - 2176 to 2202
-     - 2200
-     - 2109
-     - 2206
+     - 1695 to 1703
+     - 1686
+     - 1557
+     - 1674
      - extracted
    * - Multiplier bandwidth, RF port to output current, GHz (mult_ac)
      - >= 5
@@ -222,7 +222,7 @@ slow_hot (ss, 1.08 V, 70 C, wcs passives) and fast_cold (ff, 1.32 V, 0 C, bcs pa
      -
      - 8.11
      - 8.82
-     - 7.24
+     - 7.25
      - 8.92
      - extracted
    * - Input-referred noise at 4 GHz, nV/rtHz (noise, .noise)
@@ -241,9 +241,9 @@ slow_hot (ss, 1.08 V, 70 C, wcs passives) and fast_cold (ff, 1.32 V, 0 C, bcs pa
      - extracted
    * - Window growth, rst opening to strobe (window_gain)
      - <= 2
-     - 0.73
-     - 0.44
-     - 0.34
+     - 0.732
+     - 0.447
+     - 0.338
      - 1.08
      - extracted
    * - Template spectral peak, GHz, codes 0 to 7 (template)
@@ -262,10 +262,10 @@ slow_hot (ss, 1.08 V, 70 C, wcs passives) and fast_cold (ff, 1.32 V, 0 C, bcs pa
      - schematic
    * - Model against transistors, worst error of outp - outn, % (model)
      - <= 10
-     - 3.01
-     - 7.59
-     - 3.22
-     - 2.28
+     - 2.78
+     - 6.46
+     - 2.47
+     - 2.12
      - model, extracted
    * - Core bandwidth alone, GHz (core_ac, ``signoff/core.toml``)
      - >= 5
@@ -295,13 +295,13 @@ gives the clean-clone CI run on the extracted core.
      - slow_hot
      - fast_cold
    * - Noise sigma at the pins, 20 mV run, mV
-     - 1.66
-     - 1.84
-     - 1.87
+     - 1.67
+     - 1.85
+     - 1.86
      - 1.40
    * - Its upper 95% bound over 30 bits, mV
-     - 2.12
-     - 2.35
+     - 2.13
+     - 2.37
      - 2.38
      - 1.79
    * - Aligned signal at the pins, 20 mV, mV
@@ -311,21 +311,21 @@ gives the clean-clone CI run on the extracted core.
      - 23.7
    * - snr at 20 mV (own row, at least 3.7)
      - 11.7
-     - 7.75
+     - 7.73
      - 5.74
      - 16.9
    * - snr on the bound at 20 mV (own row, at least 3.7)
-     - 9.15
-     - 6.06
+     - 9.13
+     - 6.05
      - 4.49
-     - 13.3
+     - 13.2
    * - snr at 10 mV (own row, at least 3.7)
      - 5.87
      -
      -
      -
    * - snr on the bound at 10 mV (own row, at least 3.7)
-     - 4.60
+     - 4.59
      -
      -
      -
@@ -354,19 +354,19 @@ sample whose decisions come from bits 2 to 8 (offset bench, extracted core, the 
      - Limit
      - Samples
    * - Offset sigma at typ, mV
-     - 3.75
+     - 3.73
      - <= 4
      - 30
    * - Offset mean at typ, mV (own rows)
-     - +0.10
+     - +0.38
      - -1 to +1
      - 30
    * - Offset sigma at slow_hot, mV (own row)
-     - 7.21
+     - 6.57
      - <= 4
      - 10, not met
    * - Offset mean at slow_hot, mV
-     - -1.25
+     - -0.44
      -
      - 10
 
@@ -408,10 +408,10 @@ and its neighbour in the model bench (clean-clone CI run), are listed below.
      - 6
      - 1
    * - Delay step, ps
-     - 15.1
-     - 29.5
-     - 25.5
-     - 11.0
+     - 15.2
+     - 28.5
+     - 25.6
+     - 10.8
    * - Template centre after the clock edge, ns
      - 1.378
      - 2.056
@@ -477,34 +477,34 @@ The parameters at each corner, extracted core (clean-clone CI run), are listed b
      - 19.8
    * - Delay, ps
      - 2.1
-     - 2.0
-     - 2.1
+     - 2.4
+     - 2.2
      - 2.1
    * - Integration capacitance, fF
      - 359
-     - 388
+     - 389
      - 377
-     - 352
+     - 350
    * - Growth, 1/ns
-     - -0.394
+     - -0.393
      - -0.622
-     - -0.777
-     - +0.055
+     - -0.774
+     - +0.048
    * - Window, ns after the clock edge
      - 0.852 to 1.943
-     - 1.267 to 2.921
+     - 1.266 to 2.921
      - 1.387 to 3.067
-     - 0.543 to 1.306
+     - 0.543 to 1.307
    * - Offset at the pins, mV
-     - +0.194
-     - +0.064
+     - +0.195
+     - +0.086
      - +0.040
-     - +0.473
+     - +0.474
 
 The same channel run then takes eight reference bits at rx_code (+/-10 and +/-20 mV, placed -1 to +1
 step from the centre) and three at the check code on rx_code's other side, on transistors, and the
-model runs the same pulses at the same codes. The worst error of outp - outn at the strobe is 3.01,
-7.59, 3.22 and 2.28 % at typ, slow_cold, slow_hot and fast_cold, against a limit of 10 %. The largest
+model runs the same pulses at the same codes. The worst error of outp - outn at the strobe is 2.78,
+6.46, 2.47 and 2.12 % at typ, slow_cold, slow_hot and fast_cold, against a limit of 10 %. The largest
 errors fall on the bits placed one step late, where the correlation is smallest and the even part of
 the multiplier's charge, which the linear model leaves out, weighs most.
 
@@ -524,26 +524,27 @@ clean-clone CI run (30,000 bits a point) gives the figures below.
      - Value
      - Limit
    * - Eb/N0 at a bit-error rate of 1e-3, AWGN, dB
-     - 7.82
+     - 8.29
      -
    * - AWGN loss against ideal antipodal signalling (6.79 dB), dB
-     - 1.03
+     - 1.50
      - <= 2 (stretch)
    * - The same with 3.4 mV of offset at the port, dB
-     - 2.26
+     - 2.44
      -
    * - The same with 6.8 mV of offset at the port, dB
-     - 4.64
+     - 4.74
      -
-   * - Bit-error rate over 100 LOS realisations at 7.82 dB, 64 data bits each
-     - 0.304
+   * - Bit-error rate over 100 LOS realisations at 8.29 dB, 64 data bits each
+     - 0.287
      - printed (stretch)
 
 The loss comes from the receiver's own noise and from the template, whose shape differs from the
 received monocycle. A Gaussian estimate from the model's noiseless correlation, which holds because
-the model is linear in the port voltage, puts 1e-3 at 7.95 dB (a loss of 1.16 dB), within the
-counting error of 30,000 bits. Each sigma of offset costs about 1.2 to 1.3 dB more, so at 10 mV the
-offset, not the noise, sets how far the margin reaches (section 6).
+the model is linear in the port voltage, puts 1e-3 at 7.95 dB (a loss of 1.16 dB); the counted 8.29 dB
+lies within the counting error of 30,000 bits, some 30 errors at 1e-3. The offsets of 3.4 and 6.8 mV
+at the port, one and two sigma at typ, cost 0.9 and 3.2 dB more, so at 10 mV the offset, not the
+noise, sets how far the margin reaches (section 6).
 
 Over the LOS channel the receiver captures only the paths that fall in its one template, and in
 about half of the realisations the first path arrives with its sign inverted, so the search keeps a code
@@ -553,7 +554,7 @@ over AWGN, 200 realisations of 256 data bits a point over the LOS channel, run f
 are drawn in ``doc/ber_model.png`` by ``tools/datasheet_plots.py``. That run takes its parameters from
 the model bench's block runs at typ on the schematic, outside signoff, so its noise is 2.17 mV a bit
 at the pins against 1.55 mV on the extracted core, with a larger signal as well; it reaches 1e-3 at
-about 7.9 dB (between its points at 7 and 8 dB) against 7.82 dB in the CI's run.
+about 7.9 dB (between its points at 7 and 8 dB), as the Gaussian estimate of the CI's run does.
 
 .. image:: ber_model.png
 
@@ -721,16 +722,16 @@ warm-up bit, run again on the design as committed), with each block on its own s
      - 180
      - 4.2
    * - comp
-     - 30
+     - 29
      - 0.7
-   * - phases (with the five delay cells of the resets)
-     - 22
-     - 0.5
+   * - phases (with the RC delay of the resets)
+     - 25
+     - 0.6
    * - reference current, 20 uA from vdd
      - 24
      - 0.6
    * - total
-     - 4247
+     - 4249
      - 100
 
 The link bench's supply power at typ, over the data bits on the extracted core, is in section 4.
@@ -772,12 +773,12 @@ capacitors are compact.
      - 2,634
      - estimate
    * - phases
-     - 15
-     - 226
+     - 14
+     - 368
      - estimate
    * - channel
      -
-     - 50,674
+     - 50,815
      - core drawn, rest estimated
 
 .. image:: core_layout.png
@@ -785,9 +786,10 @@ capacitors are compact.
 12. Open items
 ==============
 
-``signoff/pending`` lists what is not met. The offset sigma at slow_hot (section 6) is 7.21 mV
-against 4 on the own netlist of the present core, 6.01 mV at best on Magic's netlist of the earlier
-one, after three attempts. CI takes 406.6 CPU minutes against its budget of 200 (README, run time).
+``signoff/pending`` lists what is not met. The offset sigma at slow_hot (section 6) is 6.57 mV
+against 4 on the own netlist of the present core, after three attempts on earlier designs (6.01 mV
+at best, on Magic's netlist). CI takes 331.4 CPU minutes against its budget of 200 (README, run
+time).
 Signoff's own extraction gives the shorted switch dummies a false source area, which the project's
 netlist corrects (``tool_shorted_dummy_area``). The LOS bit-error rate is printed and gates nothing.
 The two-step auto-zero has had its independent review (``doc/design_review.rst``, section 4).

@@ -670,5 +670,7 @@ azc and rst after the comparator has decided (design note 3.7). Each holds four 
 them with 0.5 um channels and slow edges, and they switch twice a bit. The link deck of that CI cut
 to 10 bits at typ and 20 mV took 220 s of CPU and 17,974 time points; with the phases of before the
 delay cells, 145 s and 14,857 points; with the comparator of before its smaller bootstrap, 214 s;
-without KLU, 225 s. Fix: the delay as one RC node (design note 3.10), 125 s for the same cut. Runs:
-the link deck of the CI cut to 10 bits, five variants, each on a core of its own.
+without KLU, 225 s. Fix: the delay as one RC node (design note 3.10), 125 s for the same cut; in the
+next clean-clone CI a whole link run took 1557 to 1703 s and the whole CI 331.4 CPU minutes and
+52.4 minutes of wall time. Runs: the link deck of the CI cut to 10 bits, five variants, each on a
+core of its own; the two clean-clone CIs.

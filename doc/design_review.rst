@@ -282,9 +282,9 @@ note 5.10) unless stated.
      - ``bank_unit_doubled``: code0's bank capacitor drawn at twice a unit. The model's straight bank
        then places the template at the check code 9 to 25 ps from where the channel puts it (design
        notes 5.17 and 5.18).
-     - the fault, caught by ``model_agreement`` at all four corners (52, 2053, 149 and 41% in
-       ``signoff sim signoff/dolir.toml model`` on a patched copy, with the delay fitted to the odd
-       part of the multiplier's charge, design note 5.22).
+     - the fault, caught by ``model_agreement`` at all four corners (59, 1005, 148 and 34% at typ,
+       slow_cold, slow_hot and fast_cold in the fault run of the last clean-clone CI, with the delay
+       fitted to the odd part of the multiplier's charge, design note 5.22).
    * - 22
      - The bit-error benches ran on committed schematic parameters and left the offset out.
      - serious
@@ -298,9 +298,9 @@ note 5.10) unless stated.
      - serious
      - The own netlist, one transient an offset sample, a step schedule for the template bench, KLU,
        faults on short benches (design notes 5.10 to 5.16); the link's deck kept, as every cheaper form
-       was less accurate (design note 5.11). Not met: the last clean clone took 406.6 CPU minutes and
-       64.1 minutes on 8 cores, the link's runs made dearer by the later resets' delay cells (design
-       note 5.23).
+       was less accurate (design note 5.11); the later resets delayed by one RC node instead of five
+       delay cells (design notes 3.10 and 5.23). Not met: the last clean clone took 331.4 CPU minutes
+       and 52.4 minutes on 8 cores (406.6 and 64.1 with the delay cells).
      - ``time bash .ci/run`` on a clean clone, CPU and wall time in the README; pending row
        ``ci_cpu_budget``.
    * - 24

@@ -41,12 +41,12 @@ datasheet, doc/datasheet.rst, gives these figures with the rest of the channel's
 | supply power, mW (link, 10 mV) | at most 5 | 4.30 | | | | extracted core | met |
 | multiplier bandwidth, GHz (mult_ac) | at least 5 | 27.6 | 28.6 | 25.2 | 29.9 | extracted core | met |
 | input-referred noise at 4 GHz, nV/rtHz (noise, .noise) | at most 5 | 3.56 | 3.12 | 4.02 | 3.25 | extracted core | met |
-| correlation offset sigma, mV (offset, 30 samples) | at most 4 | 3.75 (mean +0.10) | | | | extracted core | met |
+| correlation offset sigma, mV (offset, 30 samples) | at most 4 | 3.73 (mean +0.38) | | | | extracted core | met |
 | auto-zero residue after 5 ns, % (az_step) | at most 1 | 0.014 | 0.046 | 0.059 | 0.0011 | extracted core | met |
 | template spectral peak, GHz, codes 0 to 7 (template) | 3.1 to 10.6 | 5.71 to 5.72 | 4.01 | 3.98 | 7.63 to 7.64 | schematic tgen, extracted core as load | met |
-| model against transistors, worst error, % (model) | at most 10 | 3.01 | 7.59 | 3.22 | 2.28 | model and extracted core | met |
-| model AWGN loss at 1e-3, dB (model_ber, stretch) | at most 2 | 1.03 | | | | model, parameters from the extracted core | met |
-| model BER over the LOS channel, 100 realisations (model_ber, stretch) | printed | 0.304 | | | | model | printed |
+| model against transistors, worst error, % (model) | at most 10 | 2.78 | 6.46 | 2.47 | 2.12 | model and extracted core | met |
+| model AWGN loss at 1e-3, dB (model_ber, stretch) | at most 2 | 1.50 | | | | model, parameters from the extracted core | met |
+| model BER over the LOS channel, 100 realisations (model_ber, stretch) | printed | 0.287 | | | | model | printed |
 | failed cases of the logic bench (logic_tb) | 0 | 0 | | | | model in Verilator | met |
 | unknown outputs after reset (logic_reset) | 0 | 0 | | | | Icarus | met |
 | routing violations (logic_flow) | 0 | 0 | | | | stock ORFS flow | met |
@@ -54,14 +54,14 @@ datasheet, doc/datasheet.rst, gives these figures with the rest of the channel's
 | hold slack, slow and fast, 5% derate, ns (logic_flow) | at least 0 | 0.19 | | | | stock ORFS flow | met |
 | core bandwidth, GHz (core_ac, core alone) | at least 5 | 23.7 | 24.9 | 21.8 | 25.6 | extracted core, Magic's netlist | met |
 | kept code error, 20 mV (link, own row) | at most 1 | 1 | 0 | 0 | 1 | extracted core | met |
-| eye at the strobe, 20 mV, mV (link, own row) | at least 5 | 20.5 | 14.7 | 9.01 | 23.9 | extracted core | met |
+| eye at the strobe, 20 mV, mV (link, own row) | at least 5 | 20.5 | 14.7 | 9.03 | 23.9 | extracted core | met |
 | per-bit snr, 10 mV (bit_noise, own row, .noise estimate) | at least 3.7 | 5.87 | | | | extracted core | met |
-| per-bit snr, 20 mV (bit_noise, own row, .noise estimate) | at least 3.7 | 11.7 | 7.75 | 5.74 | 16.9 | extracted core | met |
-| per-bit snr on the 95% bound of sigma, 10 mV (bit_noise, own row) | at least 3.7 | 4.60 | | | | extracted core | met |
-| per-bit snr on the 95% bound of sigma, 20 mV (bit_noise, own row) | at least 3.7 | 9.15 | 6.06 | 4.49 | 13.3 | extracted core | met |
-| window growth (window_gain, own row) | at most 2 | 0.73 | 0.44 | 0.34 | 1.08 | extracted core | met |
-| offset mean, mV (offset, 30 samples, own rows high and low) | -1 to +1 | +0.10 | | | | extracted core | met |
-| offset sigma at slow_hot, mV (offset, 10 samples, own row) | at most 4 | | | 7.21 (mean -1.25) | | extracted core | not met |
+| per-bit snr, 20 mV (bit_noise, own row, .noise estimate) | at least 3.7 | 11.7 | 7.73 | 5.74 | 16.9 | extracted core | met |
+| per-bit snr on the 95% bound of sigma, 10 mV (bit_noise, own row) | at least 3.7 | 4.59 | | | | extracted core | met |
+| per-bit snr on the 95% bound of sigma, 20 mV (bit_noise, own row) | at least 3.7 | 9.13 | 6.05 | 4.49 | 13.2 | extracted core | met |
+| window growth (window_gain, own row) | at most 2 | 0.732 | 0.447 | 0.338 | 1.08 | extracted core | met |
+| offset mean, mV (offset, 30 samples, own rows high and low) | -1 to +1 | +0.38 | | | | extracted core | met |
+| offset sigma at slow_hot, mV (offset, 10 samples, own row) | at most 4 | | | 6.57 (mean -0.44) | | extracted core | not met |
 | search cases at the bank ends and kept code (acq_cases, own rows) | 0 | 0 | | | | logic in Icarus | met |
 | wrong states after reset (logic_reset, own row) | 0 | 0 | | | | logic in Icarus | met |
 
@@ -69,15 +69,15 @@ Further figures of the same run, which carry no limit:
 
 | Figure | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| G at the template peak, mS (mult_ac) | 8.11 | 8.82 | 7.24 | 8.92 |
+| G at the template peak, mS (mult_ac) | 8.11 | 8.82 | 7.25 | 8.92 |
 | template generator power, uW (template, code 0 to 7) | 202 to 204 | 155 to 157 | 156 to 158 | 259 to 262 |
-| per-bit noise sigma at the comparator pins, mV (bit_noise, 20 mV) | 1.66 | 1.84 | 1.87 | 1.40 |
-| its upper 95% bound over 30 bits, mV (bit_noise) | 2.12 | 2.35 | 2.38 | 1.79 |
+| per-bit noise sigma at the comparator pins, mV (bit_noise, 20 mV) | 1.67 | 1.85 | 1.86 | 1.40 |
+| its upper 95% bound over 30 bits, mV (bit_noise) | 2.13 | 2.37 | 2.38 | 1.79 |
 | signal at the comparator pins, 20 mV aligned, mV (bit_noise) | 19.4 | 14.3 | 10.7 | 23.7 |
-| delay step of the running channel, ps (model bench) | 15.1 | 29.5 | 25.5 | 11.0 |
+| delay step of the running channel, ps (model bench) | 15.2 | 28.5 | 25.6 | 10.8 |
 | eye at 10 mV, mV (link) | 10.2 | | | |
-| model AWGN loss with 3.4 and 6.8 mV of offset at the port, dB (model_ber) | 2.26, 4.64 | | | |
-| CPU time of one 98-bit link run in CI, s | 2176 to 2202 | 2200 | 2109 | 2206 |
+| model AWGN loss with 3.4 and 6.8 mV of offset at the port, dB (model_ber) | 2.44, 4.74 | | | |
+| CPU time of one 98-bit link run in CI, s | 1695 to 1703 | 1686 | 1557 | 1674 |
 
 The offset mean is that of the 30 samples at typ; the mean at slow_hot, over its 10 samples, is given
 beside its sigma. The open row and the parts not built yet are listed, with their figures and
@@ -86,28 +86,31 @@ reasons, in `signoff/pending`.
 ### Run time
 
 The last clean-clone run (`git clone`, then `time bash .ci/run` with an empty HOME, 8 cores, the
-design as committed) took 64.1 minutes of wall time and 406.6 CPU minutes (404.2 user, 2.4 sys),
-twice the 200 CPU minutes that CI may take: on a machine of two cores it would run past CI's
+design as committed) took 52.4 minutes of wall time and 331.4 CPU minutes (329.1 user, 2.3 sys),
+over the 200 CPU minutes that CI may take: on a machine of two cores it would run past CI's
 120 minutes. The budget is open in `signoff/pending` (`ci_cpu_budget`). By bench, from the wall time
 of each run folder (`tools/cpu_split.py build/signoff/dolir`; every ngspice run is one thread, so this
 is its CPU time, a little more on a loaded machine):
 
-| Bench | Runs | Minutes | Before these levers |
-|---|---|---|---|
-| link | 5 of 98 bits | 192.1 | about 120 |
-| bit_noise | 5 | 65.4 | about 47 |
-| offset | 40 samples | 62.7 | about 90 |
-| model | 4 | 25.2 | about 22 |
-| faults | 3 (model at four corners, noise_4g, logic bench) | 25.6 | about 35 |
-| template | 32 | 16.1 | |
-| window_gain, model_ber, logic_flow, noise, mult_ac, az_step | | 23.8 | |
-| all run folders | | 410.9 | 377 (user + sys) |
+| Bench | Runs | Minutes | With the resets on delay cells | Before these levers |
+|---|---|---|---|---|
+| link | 5 of 98 bits | 147.7 | 192.1 | about 120 |
+| bit_noise | 5 | 56.5 | 65.4 | about 47 |
+| offset | 40 samples | 46.9 | 62.7 | about 90 |
+| model | 4 | 24.8 | 25.2 | about 22 |
+| faults | 3 (model at four corners, noise_4g, logic bench) | 22.1 | 25.6 | about 35 |
+| template | 32 | 14.8 | 16.1 | |
+| window_gain, model_ber, logic_flow, noise, mult_ac, az_step | | 22.5 | 23.8 | |
+| all run folders | | 335.4 | 410.9 | |
+| user + sys of the whole CI | | 331.4 | 406.6 | 377 |
 
-The figures before come from the review of the built channel, on the earlier design and Magic's
-netlist. Each lever was measured on one bench at one corner (design notes 5.10 to 5.16), and the
-model bench's multiplier run now takes three bits more (design note 5.22). The link's runs grew from
-about 24 to 36 minutes each; in a 10-bit cut of the link deck, the five delay cells that close the
-resets after the comparator has decided add 52% (design note 5.23).
+The figures before these levers come from the review of the built channel, on the earlier design
+and Magic's netlist. Each lever was measured on one bench at one corner (design notes 5.10 to 5.16),
+and the model bench's multiplier run now takes three bits more (design note 5.22). The comparator's
+later resets first came from five kit delay cells, which made every channel transient dearer (a
+10-bit cut of the link deck: 220 s of CPU against 145 s with the early resets); one RC node now
+delays them (design notes 3.10 and 5.23), 125 s for the same cut and 1557 to 1703 s for a whole link
+run in CI against 2109 to 2206 s.
 
 The drawn core, mult and integ as one cell, measures 60.60 by 198.10 um (12,005 um2 by signoff's
 figure `core.area_um2`); its routing is a mirror image about the cell's vertical axis (design note
