@@ -573,33 +573,33 @@ correlation, and the ideal column is Q(sqrt(2 Eb/N0)).
      - Ideal
    * - AWGN
      - 4
-     - 2165 of 100000
-     - 0.0216
+     - 2166 of 100000
+     - 0.0217
      - 0.0219
      - 0.0125
    * - AWGN
      - 5
-     - 1188 of 100000
-     - 0.0119
+     - 1185 of 100000
+     - 0.0118
      - 0.0121
      - 0.00595
    * - AWGN
      - 6
-     - 587 of 100000
-     - 0.00587
+     - 588 of 100000
+     - 0.00588
      - 0.00588
      - 0.00239
    * - AWGN
      - 7
-     - 250 of 100000
-     - 0.0025
+     - 251 of 100000
+     - 0.00251
      - 0.00246
      - 0.000773
    * - AWGN
      - 8
      - 91 of 100000
      - 0.00091
-     - 0.000858
+     - 0.000859
      - 0.000191
    * - AWGN
      - 9
@@ -611,49 +611,49 @@ correlation, and the ideal column is Q(sqrt(2 Eb/N0)).
      - 10
      - 5 of 100000
      - 5e-05
-     - 5.25e-05
+     - 5.27e-05
      - 3.87e-06
    * - LOS
      - 6
-     - 16962 of 51200
+     - 16971 of 51200
      - 0.331
-     - 
+     -
      - 0.00239
    * - LOS
      - 9
-     - 13769 of 51200
-     - 0.269
-     - 
+     - 13727 of 51200
+     - 0.268
+     -
      - 3.36e-05
    * - LOS
      - 12
-     - 10239 of 51200
+     - 10222 of 51200
      - 0.2
-     - 
+     -
      - 9.01e-09
    * - LOS
      - 15
-     - 7251 of 51200
+     - 7279 of 51200
      - 0.142
-     - 
+     -
      - 9.12e-16
    * - LOS
      - 18
-     - 5315 of 51200
+     - 5317 of 51200
      - 0.104
-     - 
+     -
      - 1.4e-29
    * - LOS
      - 21
-     - 4127 of 51200
+     - 4129 of 51200
      - 0.0806
-     - 
+     -
      - 5.3e-57
    * - LOS
      - 24
-     - 3196 of 51200
-     - 0.0624
-     - 
+     - 3199 of 51200
+     - 0.0625
+     -
      - 1.44e-111
 
 9. Acquisition search
