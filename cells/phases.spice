@@ -12,7 +12,7 @@
 * tap3 delayed and inverted
 * On tap3 itself az and rst closed 0.3 to 0.8 ns after the strobe, while a quiet bit takes up to 2 ns
 * to decide at 1.08 V. An RC delay closes az, azc and rst 1.7 ns (fast_cold) to 3.7 ns (slow_cold)
-* after the strobe, 0.96 ns or more after the slowest quiet decision, and az still closes 14.7 ns or
+* after the strobe, 0.98 ns or more after the slowest quiet decision, and az still closes 14.7 ns or
 * more before the next window. One slow node in place of a chain of kit delay cells: the chain's
 * twenty stages and their slow edges cost the channel's transient about half its time.
 xtap3buf   tap3r  tap3         vdd vss sg13g2_inv_1   $ one gate input on the tap, chain load stays even; drives the RC

@@ -642,14 +642,14 @@ than their samples through 32 bits. Fix: ``model_ber`` takes the node noise dens
 and adds the comparator's input noise in RSS. The estimate leaves out the noise that the az loops
 freeze before the window, so the model's noise is about 7% low. Run: ``model_ber`` at typ.
 
-5.22 The model's delay was fitted to the pulse's square as well
----------------------------------------------------------------
+5.22 The model's delay was fitted to the even part of the charge as well
+------------------------------------------------------------------------
 Symptom: the model missed the transistors by 12.1% at slow_cold on the -20 mV reference bit placed
 one delay step late (-3.88 mV on transistors, -4.35 mV in the model), the worst of every corner, after
 the core's routing was mirrored. Cause: the multiplier run placed +20 mV pulses only, and the delay of
 the received pulse was fitted to their whole charge. That charge holds an even-order part, the same
-for a pulse of either sign: 0.15 fC of 3.21 fC one step late at slow_cold,
-where the two lobes of the product nearly cancel. The linear model fitted a delay 0.2 to 0.4 ps short
+for a pulse of either sign: 0.15 fC of 3.21 fC one step late at slow_cold, where the two lobes of the
+product nearly cancel. The linear model fitted a delay 0.2 to 0.4 ps short
 to it, and one step late a bit changes by about 10% a picosecond at slow_cold. Tried first: a
 droop of the multiplier's gain with the pulse's energy so far, a third-order term, which matched the
 reference bits when fitted to them (4.1% at slow_cold) but whose own calibration bits, 10 and 30 mV

@@ -215,8 +215,9 @@ def mult_run(setting, vdd, rx_code, centre, step, gain, pole):
     """
     placements = (-1.0, 0.0, 1.0)
     signs = (1, -1)
-    pulses = [(2 + index, sign * MULT_PEAK, centre + shift * step)
-              for index, (sign, shift) in enumerate(itertools.product(signs, placements))]
+    moments = [centre + shift * step for shift in placements]
+    pulses = [(2 + index, sign * MULT_PEAK, moment)
+              for index, (sign, moment) in enumerate(itertools.product(signs, moments))]
     count = 2 + len(pulses)
     write_sources(setting.folder, vdd, [rx_code] * count, pulses=pulses)
     spice.run(setting, "mult", [*spice.deck_body(ROOT / "benches/model_mult.sp"), *mult_control(count)], minutes=10)
@@ -224,7 +225,7 @@ def mult_run(setting, vdd, rx_code, centre, step, gain, pole):
     quiet_charge, template = rows[1]
     signed = np.array([charge for charge, _ in rows[2:]]).reshape(len(signs), len(placements)) - quiet_charge
     charges, even = (signed[0] - signed[1]) / 2, (signed[0] + signed[1]) / 2
-    delay, modelled = fit_delay(grid, template, gain, pole, [centre + shift * step for shift in placements], MULT_PEAK, charges)
+    delay, modelled = fit_delay(grid, template, gain, pole, moments, MULT_PEAK, charges)
     return delay, charges, even, modelled
 
 
