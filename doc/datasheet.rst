@@ -16,7 +16,7 @@ received monocycle by a template monocycle made on chip, an auto-zeroed, mirror-
 integrates the product current on MIM capacitors during a window of about 1 ns around the template,
 and a StrongARM comparator decides at the strobe. A 3-bit capacitor bank sets the template's delay.
 The acquisition search (acq_search, SystemVerilog) steps the delay code over a 32-bit preamble and
-keeps the code of the highest correlation.
+keeps the code that correlates best; section 9 gives its accuracy and when it must run.
 
 The channel is built in IHP SG13G2 with sg13_lv MOS at 1.2 V, kit resistors and cap_cmim
 capacitors. The multiplier and integrator form one drawn cell (the core); the other blocks are
@@ -80,7 +80,8 @@ The search's ports are listed below.
      - the channel's clock; every register acts on the falling edge
    * - rst_n
      - input
-     - asynchronous reset, active low; the search restarts at code 0 when it is released
+     - asynchronous reset, active low; the search restarts at code 0 when it is released, which
+       must happen before the preamble of each packet (section 9)
    * - dout
      - input
      - the channel's decision, sampled at the falling edge
@@ -94,8 +95,14 @@ The search's ports are listed below.
 3. Operating conditions
 =======================
 
-The figures of this datasheet hold under the conditions below. The preamble must be the search's
-``PREAMBLE`` parameter, sent in time order (``tests/cases/link_bits.txt`` holds the one used here).
+The figures of this datasheet are given at the corners of section 4, inside the conditions below.
+The preamble must be the search's ``PREAMBLE`` parameter, sent in time order
+(``tests/cases/link_bits.txt`` holds the one used here). A 1 is a Gaussian monocycle whose positive
+lobe comes first at rf, and a 0 is the inverted one.
+
+The received pulse must arrive within the delay bank's span after the rising clock edge, between the
+template centres of code 0 and code 7 at the present supply and temperature. Section 7 gives the
+centre of rx_code and the step at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -274,6 +281,9 @@ slow_hot (ss, 1.08 V, 70 C, wcs passives) and fast_cold (ff, 1.32 V, 0 C, bcs pa
      - 21.8
      - 25.6
      - extracted, Magic's netlist
+
+The corners do not bound the noise. It is highest at 1.08 V and 70 C, where the multiplier's G is
+smallest (6.24 mS at ff, 1.08 V, 70 C in ``doc/crossings.rst``).
 
 5. Per-bit noise and bit-error rate
 ===================================
@@ -663,8 +673,17 @@ The search scores four preamble bits a code, from code 0 to code 7, at the falli
 keeps the centre of the longest run of top scores. Of an even run it keeps the middle code nearer
 the bank's end where the run touches code 0 or code 7, and the lower one elsewhere. The choice is
 made a bit ahead for both values of the last preamble bit, so dout only selects between two codes
-(design note 5.9). The kept code is within one step of the best, because each decision carries only
-a sign. The logic's benches gave the results below.
+(design note 5.9). While the channel's offset is small against the signal at the best code, the
+kept code is within one step of the best, because each decision carries only a sign. An offset near
+that signal makes the preamble decisions follow the offset, and the kept code can then correlate
+with the inverted sign.
+
+The search runs once after rst_n is released and then holds its code. The kept code holds only at
+the supply and temperature at which the search ran, because the template's delay moves with both.
+Release rst_n before the preamble of each packet, and keep the supply steady from the preamble to the
+last data bit.
+
+The logic's benches gave the results below.
 
 .. list-table::
    :header-rows: 1

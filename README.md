@@ -6,7 +6,12 @@ with sg13_lv MOS at 1.2 V (1.08 to 1.32 V, 0 to 70 C). It takes binary-PAM Gauss
 Each bit, a cascaded-MOS four-quadrant V-I multiplier multiplies the received monocycle by an on-chip
 template monocycle, an auto-zeroed mirror-loaded stage integrates the product current for about 1 ns,
 and a StrongARM comparator decides. An acquisition search in SystemVerilog steps the template delay
-over a 32-bit preamble and keeps the code of the highest correlation.
+over a 32-bit preamble and keeps the code that correlates best. While the channel's offset is small
+against the signal at the best code, the kept code is within one step of the best, because each
+decision carries only a sign. The kept code holds only at the supply and temperature at which the
+search ran, so rst_n must be released before the preamble of each packet and the supply kept steady
+to the last data bit (doc/datasheet.rst, section 9, with the polarity of a 1 and where the pulse must
+arrive in section 3).
 
 ## 1. Block diagram
 
@@ -79,9 +84,10 @@ Further figures of the same run, which carry no limit:
 | model AWGN loss with 3.4 and 6.8 mV of offset at the port, dB (model_ber) | 2.44, 4.74 | | | |
 | CPU time of one 98-bit link run in CI, s | 1695 to 1703 | 1686 | 1557 | 1674 |
 
-The offset mean is that of the 30 samples at typ; the mean at slow_hot, over its 10 samples, is given
-beside its sigma. The open row and the parts not built yet are listed, with their figures and
-reasons, in `signoff/pending`.
+The corners do not bound the noise. It is highest at 1.08 V and 70 C, where the multiplier's G is
+smallest (doc/datasheet.rst, section 4). The offset mean is that of the 30 samples at typ; the mean
+at slow_hot, over its 10 samples, is given beside its sigma. The open row and the parts not built yet
+are listed, with their figures and reasons, in `signoff/pending`.
 
 ### Run time
 
