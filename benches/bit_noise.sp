@@ -58,8 +58,8 @@ xdoutinv   dout_n   dout     vdd 0    sg13g2_inv_1
 * Noise sources
 * ----------------------------------------------------------------------------------------------------
 
-anoise     %v([nodea nodeb coarsea coarseb finea fineb reseta resetb]) noise_file
-.model noise_file filesource (file="noise.txt" amploffset=[0 0 0 0 0 0 0 0] amplscale=[1 1 1 1 1 1 1 1] timeoffset=0
+anoise     %v([nodea nodeb coarsea coarseb finea fineb reseta resetb paira pairb]) noise_file
+.model noise_file filesource (file="noise.txt" amploffset=[0 0 0 0 0 0 0 0 0 0] amplscale=[1 1 1 1 1 1 1 1 1 1] timeoffset=0
 + timescale=1 timerelative=false amplstep=false)
 gnodea     xchannel.xcore.ia 0       nodea   0  1
 gnodeb     xchannel.xcore.ib 0       nodeb   0  1
@@ -69,6 +69,8 @@ bsfa       xchannel.xcore.ia xchannel.xcore.xinteg.fa  i = v(finea) * 0.5 * (1 +
 bsfb       xchannel.xcore.ib xchannel.xcore.xinteg.fb  i = v(fineb) * 0.5 * (1 + tanh((v(xchannel.az) - {vdd / 2}) / 0.05))
 brsa       xchannel.outn xchannel.vcmp                  i = v(reseta) * 0.5 * (1 + tanh((v(xchannel.rst) - {vdd / 2}) / 0.05))
 brsb       xchannel.outp xchannel.vcmp                  i = v(resetb) * 0.5 * (1 + tanh((v(xchannel.rst) - {vdd / 2}) / 0.05))
+bspa       xchannel.xcore.xinteg.ka xchannel.xcore.xinteg.km  i = v(paira) * 0.5 * (1 + tanh((v(xchannel.rst) - {vdd / 2}) / 0.05))
+bspb       xchannel.xcore.xinteg.kb xchannel.xcore.xinteg.km  i = v(pairb) * 0.5 * (1 + tanh((v(xchannel.rst) - {vdd / 2}) / 0.05))
 
 * KLU solves a transient of the channel faster; decks with .noise keep the default solver
 .options method=gear reltol=1e-4 klu

@@ -33,6 +33,7 @@ rsb    sb     0     10  noisy=0
 iga    0      xcore.xinteg.ga  dc 0 ac {probe}
 ifa    0      xcore.xinteg.fa  dc 0 ac {probe}
 iout   0      outn             dc 0 ac {probe}
+ika    0      xcore.xinteg.ka  dc 0 ac {probe}
 
 .control
 set num_threads=1
@@ -46,9 +47,11 @@ ac lin 1 1e6 1e6
 let coarse_switch_gds = 1 / mag(v(xcore.xinteg.ga) - v(xcore.ia))
 let fine_switch_gds = 1 / mag(v(xcore.xinteg.fa) - v(xcore.ia))
 let reset_switch_gds = 1 / mag(v(outn) - v(vcmp))
+let pair_switch_gds = 1 / mag(v(xcore.xinteg.ka) - v(xcore.xinteg.km))
 echo "coarse_switch_gds = $&coarse_switch_gds"
 echo "fine_switch_gds = $&fine_switch_gds"
 echo "reset_switch_gds = $&reset_switch_gds"
+echo "pair_switch_gds = $&pair_switch_gds"
 
 * node noise with the switches open
 alterparam probe = 0

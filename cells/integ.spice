@@ -45,8 +45,22 @@ xcfb  fb  vdd            cap_cmim      w=8.2u  l=8.2u                           
 * the node through its overlap capacitance. That would lose half the signal before the strobe. The
 * cross-coupled pair cancels most of it for the differential mode only; more gm makes fast_cold
 * regenerate.
-xpca  ia  ib   vdd  vdd  sg13_lv_pmos  w=7.5u  l=0.2u   ng=2  as=2.55p  ad=1.425p  ps=16.36u  pd=8.26u   $ gm 0.8 mS at 0.11 mA, gm/ID 7, L 0.2 typ table
-xpcb  ib  ia   vdd  vdd  sg13_lv_pmos  w=7.5u  l=0.2u   ng=2  as=2.55p  ad=1.425p  ps=16.36u  pd=8.26u   $ as xpca
+* The pair's gates are AC-coupled to the opposite node and held at the nodes' common mode (km) until
+* rst opens. Both devices then carry the same current whatever rest difference the loops leave between
+* ia and ib, so the template's common-mode kick on the nodes in the window gives no differential
+* current. With the gates wired to the opposite node, that rest difference set the two gm apart. The
+* gates are released on rst rather than az, so that the az edges' kick on ka and kb is shared out
+* through the closed switches.
+xpca  ia  ka   vdd  vdd  sg13_lv_pmos  w=10.5u l=0.2u   ng=2  as=3.57p  ad=1.995p  ps=22.36u  pd=11.26u   $ gm 1.0 mS at 0.14 mA, gm/ID 7, L 0.2 typ table; 10.5u for the 0.85 coupling divider and ka wiring
+xpcb  ib  kb   vdd  vdd  sg13_lv_pmos  w=10.5u l=0.2u   ng=2  as=3.57p  ad=1.995p  ps=22.36u  pd=11.26u   $ as xpca
+xcka  ib    ka             cap_cmim      w=11.5u l=11.5u                                                  $ 200 fF against about 35 fF of gate and wiring on ka: 0.85 of the node swing reaches the gate
+xckb  ia    kb             cap_cmim      w=11.5u l=11.5u                                                  $ as xcka
+xrma  ia    km   vss       rhigh         w=0.5u  l=12.5u                                                  $ 40 kohm each: km follows the nodes' common mode within 0.4 ns; 12 uS across the nodes
+xrmb  ib    km   vss       rhigh         w=0.5u  l=12.5u                                                  $ as xrma
+xska  ka  rst  km   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  as=0.102p ad=0.102p  ps=1.28u   pd=1.28u   $ small: its charge lands on 240 fF, opens with rst at the window's start
+xskb  kb  rst  km   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  as=0.102p ad=0.102p  ps=1.28u   pd=1.28u   $ as xska
+xsda  ka  rstb ka   vss  sg13_lv_nmos  w=0.15u l=0.13u  ng=1  as=0.051p ad=0.051p  ps=0.98u   pd=0.98u   $ half-size dummy of xska
+xsdb  kb  rstb kb   vss  sg13_lv_nmos  w=0.15u l=0.13u  ng=1  as=0.051p ad=0.051p  ps=0.98u   pd=0.98u   $ as xsda
 
 * ----------------------------------------------------------------------------------------------------
 * Coupling and reset

@@ -7,9 +7,9 @@ ngspice's devices are silent in transient, so the noise of the clocked channel i
 run of the core at rest gives the current noise density at the integration nodes, and current sources
 of that density at ia and ib, fed from a file of seeded samples (instruments of this bench), then run
 through the whole phase sequence, so that both the az sample frozen on the dynamic loads and the window
-appear. The az and reset switches get their thermal noise the same way, while they are closed. The
-comparator's own input noise is added in RSS. Prints sigma_mv, signal_mv and snr, and the snr on the
-upper 95% confidence bound of sigma over the quiet bits.
+appear. The az, reset and pair-gate switches get their thermal noise the same way, while they are
+closed. The comparator's own input noise is added in RSS. Prints sigma_mv, signal_mv and snr, and the
+snr on the upper 95% confidence bound of sigma over the quiet bits.
 """
 import argparse
 import os
@@ -25,8 +25,8 @@ from .waveform import read_table
 ROOT = spice.ROOT
 BOLTZMANN = 1.380649e-23
 NOISE_STEP = 20e-12
-NOISE_COLUMNS = ("nodea", "nodeb", "coarsea", "coarseb", "finea", "fineb", "reseta", "resetb")
-SWITCHES = ("coarse", "fine", "reset")
+NOISE_COLUMNS = ("nodea", "nodeb", "coarsea", "coarseb", "finea", "fineb", "reseta", "resetb", "paira", "pairb")
+SWITCHES = ("coarse", "fine", "reset", "pair")
 BAND = (100e6, 3e9)
 FIRST_BIT = 2
 QUIET_BITS = 30

@@ -52,7 +52,7 @@ def setting(corner, folder, params):
     params = known | {name: value for name, value in params.items() if value is not None}
     header = "\n".join([*sim.header(entry), *(f".param {name}={value}" for name, value in params.items())]) + "\n"
     netlist = folder / "cells.spice"
-    netlist.write_text("\n".join((ROOT / "cells" / f"{name}.spice").read_text() for name in LEAF_CELLS))
+    netlist.write_text("\n".join(sim.drawn_or_schematic(name) for name in LEAF_CELLS))
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
     return Setting(corner, folder, header, netlist, params, environment, float(entry["temp"]))
 

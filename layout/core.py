@@ -40,8 +40,16 @@ DEVICES = {
     "xngb":   ("nmos",  "fb azb fb vss",       0.5,  0.13, 1,  1),
     "xcfa":   ("cmim",  "fa vdd",              8.2,  8.2,  0,  1),
     "xcfb":   ("cmim",  "fb vdd",              8.2,  8.2,  0,  1),
-    "xpca":   ("pmos",  "ia ib vdd vdd",       7.5,  0.2,  2,  2),
-    "xpcb":   ("pmos",  "ib ia vdd vdd",       7.5,  0.2,  2,  2),
+    "xpca":   ("pmos",  "ia ka vdd vdd",       10.5, 0.2,  2,  2),
+    "xpcb":   ("pmos",  "ib kb vdd vdd",       10.5, 0.2,  2,  2),
+    "xcka":   ("cmim",  "ib ka",               11.5, 11.5, 0,  1),
+    "xckb":   ("cmim",  "ia kb",               11.5, 11.5, 0,  1),
+    "xrma":   ("rhigh", "ia km",               0.5,  12.5,   0,  1),
+    "xrmb":   ("rhigh", "ib km",               0.5,  12.5,   0,  1),
+    "xska":   ("nmos",  "ka rst km vss",        0.3,  0.13, 1,  1),
+    "xskb":   ("nmos",  "kb rst km vss",        0.3,  0.13, 1,  1),
+    "xsda":   ("nmos",  "ka rstb ka vss",       0.15, 0.13, 1,  1),
+    "xsdb":   ("nmos",  "kb rstb kb vss",       0.15, 0.13, 1,  1),
     "xcsa":   ("cmim",  "ia outn",             10,   10,   0,  1),
     "xcsb":   ("cmim",  "ib outp",             10,   10,   0,  1),
     "xpra":   ("pmos",  "outn rstb vcmp vdd",  1,    0.13, 1,  1),
@@ -55,7 +63,11 @@ DEVICES = {
 # left to right. "-xt1" is a dummy of one xt1 unit tied to its bulk; "xnsb~" exchanges the two ends
 # (source and drain), which mirrors a single-finger unit or a resistor. The right half of a row is
 # placed as the mirror image of its left half. The inner pmos units turn their source to the axis,
-# because the spines of fa, ia and ga pass over them.
+# because the spines of fa, ia and ga pass over them. The switches of the pair's gates lie on the row
+# above the cross-coupled pair, side b left of the axis, since the MIM that couples ka from ib lies
+# right of it; its resistors turn km to the edges. That row repeats its left half instead of mirroring
+# it: a switch and its dummy are too narrow for the PCell to be symmetric, and mirrored units put
+# 0.04 fC more of the rst edges on one gate than on the other.
 ROWS = [
     ("rf",      None,   0,    "xrterm xrbias xrterm~"),
     ("triode",  "down", 5.8,  "-xt1 xt1 xt2 xt3 xt4 xt4 xt3 xt2 xt1 -xt1"),
@@ -65,6 +77,8 @@ ROWS = [
     ("dynamic", "down", 0,    "-xpda xpda xpdb~ xpdb xpda~ -xpda"),
     ("fine",    "down", 0,    "-xpea xpea xpeb~ xpeb xpea~ -xpea"),
     ("cross",   "up",   0,    "-xpca xpca xpcb~ xpcb xpca~ -xpca"),
+    ("hold",    "up",   0,    "xsdb xskb xsda xska"),
+    ("leak",    None,   0,    "xrma~ xrmb"),
     ("reset",   "up",   0,    "xpra xprb~"),
 ]
 
@@ -72,7 +86,8 @@ ROWS = [
 # share, tracks of the row above, each from the bottom up. NET:W sets a track's width, and A|B draws A
 # left of the axis and B right of it at one height. A pair whose units lie on both halves takes two
 # tracks of one group, with the same supply on either side of them. ia and ib also have a supply
-# track between them, since their mutual capacitance loads the integrator twice over.
+# track between them, since their mutual capacitance loads the integrator twice over. The gates of
+# the cross-coupled pair and the hold switches share the ka and kb tracks, which lie between vdd tracks.
 CHANNELS = [
     ("",                                           "",                                     ""),
     ("vss:0.8 rf rfg vyr",                         "",                                     "vss:0.8 rfg vyr"),
@@ -82,44 +97,56 @@ CHANNELS = [
     ("vdd:0.8 ia vdd ib vdd",                      "",                                     "ga gb vdd:0.8"),
     ("vdd:0.8 ia vdd ib vdd",                      "",                                     "fa fb vdd:0.8"),
     ("vdd:0.8 ia vdd ib vdd",                      "",                                     "ia vdd ib vdd:0.8"),
-    ("vdd:0.8 ia vdd ib",                          "vdd:0.8",                              "vcmp outn|outp"),
+    ("vdd:0.8",                                    "ka vdd kb",                            "vdd km vss"),
+    ("rst rstb vss",                               "",                                     "km ia|ib"),
+    ("",                                           "vdd:0.8",                              "vcmp outn|outp"),
     ("rstb",                                       "",                                     ""),
 ]
 
 # Differential pairs, a side first. The routing is a mirror image about x = 0 with a and b exchanged.
-PAIRS = [("fa", "fb"), ("ga", "gb"), ("ia", "ib"), ("outn", "outp"), ("s1", "s2"), ("s4", "s3"), ("tp", "tn")]
+PAIRS = [("fa", "fb"), ("ga", "gb"), ("ia", "ib"), ("ka", "kb"), ("outn", "outp"), ("s1", "s2"), ("s4", "s3"),
+         ("tp", "tn")]
 
-# Metal3 spines: net, centre x, width. Every track of a net runs to each spine of that net. The two
-# nets of a pair have mirrored spines, and vbp, vcmp, the phases and the supplies lie on the axis or
-# on both sides.
+# Metal3 spines: net, centre x, width, and optionally the rows between which the spine runs (None for
+# an open end). Every track of a net runs to each spine of that net that spans its channel, and only a
+# spine open towards its net's port reaches the port. The two nets of a pair have mirrored spines, and
+# vbp, km, vcmp, the phases and the supplies lie on the axis or on both sides. vss reaches the hold row
+# on spines of its own, since vdd takes the supply column above the switches.
 SPINES = [
     ("rfg",    0.0,  0.6), ("vbp",  0.0,  0.6),
     ("fa",    -1.2,  0.6), ("fb",   1.2,  0.6),
     ("ia",    -2.4,  0.6), ("ib",   2.4,  0.6),
     ("ga",    -3.6,  0.6), ("gb",   3.6,  0.6),
     ("outn",  -4.8,  0.6), ("outp", 4.8,  0.6),
+    ("km",    -6.0,  0.6), ("km",   6.0,  0.6),
     ("vcmp",  -7.2,  0.6), ("vcmp", 7.2,  0.6),
     ("rf",    -8.4,  0.6), ("vyr",  8.4,  0.6),
-    ("rst",   -9.6,  0.6), ("vxt",  9.6,  0.6),
-    ("vss",  -12.4,  1.6), ("vss", 12.4,  1.6),
+    ("vss",   -8.4,  0.6, ("cross", "leak")), ("vss", 8.4, 0.6, ("cross", "leak")),
+    ("vxt",    9.6,  0.6),
+    ("kb",    -9.6,  0.6), ("ka",   9.6,  0.6),
+    ("vss",  -12.4,  1.6, (None, "fixed")), ("vss", 12.4, 1.6, (None, "fixed")),
     ("vdd",  -12.4,  1.6), ("vdd", 12.4,  1.6),
     ("az",   -14.0,  0.6), ("az",   14.0, 0.6),
     ("azb",  -15.2,  0.6), ("azb",  15.2, 0.6),
     ("azc",  -16.4,  0.6), ("azc",  16.4, 0.6),
     ("azcb", -17.6,  0.6), ("azcb", 17.6, 0.6),
     ("rstb", -18.8,  0.6), ("rstb", 18.8, 0.6),
+    ("rst",  -20.0,  0.6), ("rst",  20.0, 0.6),
 ]
 
 # MIMs: centre x, below (-1) or above (tier 1, 2) the rows, then the top and bottom plate taps, each
-# a side (s, n) and a centre x. A tap meets the spine of its net through Metal4.
+# a side (s, n) and a centre x. A tap meets the spine of its net through Metal4. The MIMs of ka and kb
+# take the tier next to the coarse memories, which keeps the spines of those two quiet nodes short.
 MIMS = [
     ("xccpl",  0.0, -1, ("n", -8.4), ("n",  0.0)),
     ("xcma",  -4.2,  1, ("n", -3.6), ("n", -6.2)),
     ("xcmb",   4.2,  1, ("n",  3.6), ("n",  6.2)),
-    ("xcsa",  -6.0,  2, ("n", -2.4), ("n", -4.8)),
-    ("xcsb",   6.0,  2, ("n",  2.4), ("n",  4.8)),
-    ("xcfa",  -5.0,  3, ("n", -2.5), ("n", -7.0)),
-    ("xcfb",   5.0,  3, ("n",  2.5), ("n",  7.0)),
+    ("xckb",  -6.6,  2, ("n", -2.4), ("n", -9.6)),
+    ("xcka",   6.6,  2, ("n",  2.4), ("n",  9.6)),
+    ("xcsa",  -6.0,  3, ("n", -2.4), ("n", -4.8)),
+    ("xcsb",   6.0,  3, ("n",  2.4), ("n",  4.8)),
+    ("xcfa",  -5.0,  4, ("n", -2.5), ("n", -7.0)),
+    ("xcfb",   5.0,  4, ("n",  2.5), ("n",  7.0)),
 ]
 
 # Ports in the top cell: the edge where each one's spine ends, or for w and e the side where its track
@@ -208,15 +235,27 @@ class Unit:
         self.strips, self.gates = [], []
         if self.kind in ("nmos", "pmos"):
             self.l, self.ng, self.w = l, ng // units, w / units
-            self.pitch = 0.38 + l
-            self.width = 0.30 + self.ng * self.pitch
-            self.height = self.w / self.ng
             self.cell = variant(self.kind, {"w": um(self.w), "l": um(l), "ng": self.ng})
+            # The PCell's own shapes give the pitch, the first strip and gate and the ends of the gates, since
+            # a finger under 0.3 um is drawn as a dog bone, wider at its contacts and with shorter gates.
+            active = self.shapes((1, 0)).bbox().to_dtype(layout.dbu)
+            gate, strips = self.boxes((5, 0))[0], self.boxes((8, 0))
+            self.pitch, self.first = strips[1].left - strips[0].left, strips[0].center().x
+            self.gate_left, self.gate_ends = gate.left, (gate.bottom, gate.top)
+            self.width, self.height = active.width(), active.height()
         else:
             # resistors stand on end, so both contact bars reach the channel above
             self.cell = variant(self.kind, {"w": um(w / units), "l": um(l)})
             self.box = self.cell.dbbox().transformed(pya.DTrans.R90)
             self.width, self.height = self.box.width(), self.box.height()
+
+    def shapes(self, number):
+        return pya.Region(self.cell.begin_shapes_rec(layout.layer(*number))).merged()
+
+    def boxes(self, number):
+        """The PCell's shapes on a layer, as boxes from left to right."""
+        boxes = (box.bbox().to_dtype(layout.dbu) for box in self.shapes(number).each())
+        return sorted(boxes, key=lambda box: box.left)
 
     def place(self, x, y, gate_side):
         self.x, self.y = x, y
@@ -224,14 +263,13 @@ class Unit:
             top.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(x, y)))
             source, drain = (self.nets[0], self.nets[2]) if self.flip else (self.nets[2], self.nets[0])
             for k in range(self.ng + 1):
-                centre = x + 0.15 + k * self.pitch
+                centre = x + self.first + k * self.pitch
                 self.strips.append((centre - 0.08, centre + 0.08, y, y + self.height, drain if k % 2 else source))
             self.strap(gate_side)
         else:
             trans = pya.DTrans(pya.DTrans.R90, x - self.box.left, y - self.box.bottom)
             top.insert(pya.DCellInstArray(self.cell.cell_index(), trans))
-            pins = pya.Region(self.cell.begin_shapes_rec(layout.layer(8, 2))).merged()
-            bars = sorted((box.bbox().to_dtype(layout.dbu).transformed(trans) for box in pins.each()), key=lambda box: box.left)
+            bars = sorted((box.transformed(trans) for box in self.boxes((8, 2))), key=lambda box: box.left)
             for box, net in zip(bars, self.nets[::-1] if self.flip else self.nets):
                 self.strips.append((box.left, box.right, box.bottom, box.top, net))
 
@@ -240,11 +278,11 @@ class Unit:
         x, y, h = self.x, self.y, self.height
         y0, y1 = (y - 0.70, y - 0.40) if side == "down" else (y + h + 0.40, y + h + 0.70)
         for k in range(self.ng):
-            left = x + 0.34 + k * self.pitch
+            left = x + self.gate_left + k * self.pitch
             if side == "down":
-                rect("GatPoly", left, y - 0.40, left + self.l, y - 0.18)
+                rect("GatPoly", left, y - 0.40, left + self.l, y + self.gate_ends[0])
             else:
-                rect("GatPoly", left, y + h + 0.18, left + self.l, y + h + 0.40)
+                rect("GatPoly", left, y + self.gate_ends[1], left + self.l, y + h + 0.40)
         rect("GatPoly", x - 0.65, y0, x + self.width + 0.65, y1)
         for centre in (x - 0.50, x + self.width + 0.50):
             rect("Cont", centre - 0.08, y0 + 0.07, centre + 0.08, y1 - 0.07)
@@ -420,7 +458,15 @@ for name, centre, tier, top_tap, bottom_tap in MIMS:
 # ----------------------------------------------------------------------------------------------------
 # Tracks, spines and ports
 # ----------------------------------------------------------------------------------------------------
-spines = [{"net": net, "x": x, "width": width, "ys": []} for net, x, width in SPINES]
+def span(rows_between=(None, None)):
+    """Channel numbers between two rows, by name, None being the edge."""
+    names = [row["name"] for row in rows]
+    below, above = rows_between
+    first = 0 if below is None else names.index(below) + 1
+    return range(first, len(rows) + 1 if above is None else names.index(above) + 1)
+
+
+spines = [{"net": net, "x": x, "width": width, "ys": [], "channels": span(*rest)} for net, x, width, *rest in SPINES]
 labelled = set()
 outer = max(-top.dbbox().left, top.dbbox().right) + 1.0
 sides = {"w": -outer, "e": outer}
@@ -429,9 +475,9 @@ sides = {"w": -outer, "e": outer}
 # x and as far as its partner, the halves of a split pair span mirrored ranges, and the tracks beside
 # and between a pair run at least as far as the pair. Risers and spines set the least span, and a
 # track with no riser is drawn when a spine of its net holds it.
-for tracks in channels:
+for number, tracks in enumerate(channels):
     for track in tracks:
-        mine = [spine for spine in spines if spine["net"] == track["net"]]
+        mine = [spine for spine in spines if spine["net"] == track["net"] and number in spine["channels"]]
         ends = [x + offset for x in track["xs"] for offset in (-0.4, 0.4)]
         ends += [spine["x"] + offset * (spine["width"] / 2 + 0.1) for spine in mine for offset in (-1, 1)]
         track["reach"] = max(abs(x) for x in ends) if ends else None
@@ -454,7 +500,7 @@ for number, tracks in enumerate(channels):
                     and not beside["side"] and beside["reach"]:
                 beside["reach"] = max(beside["reach"], outer if ported else track["reach"])
 
-for tracks in channels:
+for number, tracks in enumerate(channels):
     for track in tracks:
         if track["reach"] is None:
             continue
@@ -476,7 +522,7 @@ for tracks in channels:
         rect("Metal2", low, track["y"] - half, high, track["y"] + half, track["net"])
         track["low"], track["high"] = low, high
         for spine in spines:
-            if spine["net"] == track["net"]:
+            if spine["net"] == track["net"] and number in spine["channels"]:
                 spine["ys"] += [track["y"] - half, track["y"] + half]
                 cuts("Via2", spine["x"] - spine["width"] / 2, track["y"] - half, spine["x"] + spine["width"] / 2,
                      track["y"] + half, 0.05)
@@ -512,14 +558,15 @@ whole = top.dbbox()
 bottom, ceiling = whole.bottom - 1.0, whole.top + 1.0
 for spine in spines:
     ys, edge = spine["ys"], PORTS.get(spine["net"])
-    end = {"s": bottom, "n": ceiling}.get(edge)
+    open_ends = {"s": spine["channels"].start == 0, "n": spine["channels"].stop == len(channels)}
+    end = {"s": bottom, "n": ceiling}.get(edge) if open_ends.get(edge) else None
     if end is not None:
         ys = ys + [end] if ys else [end, end + (2.0 if edge == "s" else -2.0)]
     if not ys:
         continue
     x0, x1 = spine["x"] - spine["width"] / 2, spine["x"] + spine["width"] / 2
     rect("Metal3", x0, min(ys), x1, max(ys), spine["net"])
-    if edge and spine["net"] not in labelled:
+    if end is not None and spine["net"] not in labelled:
         labelled.add(spine["net"])
         rect("Metal3.pin", x0, end, x1, end + (1.0 if edge == "s" else -1.0))
         top.shapes(index["Metal3.text"]).insert(pya.DText(spine["net"], spine["x"], end + (0.5 if edge == "s" else -0.5)))

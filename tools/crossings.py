@@ -4,12 +4,14 @@
 # ----------------------------------------------------------------------------------------------------
 """Run each block's shortest bench at the corners of tools/crossings.toml and write doc/crossings.rst.
 
-These are design runs on the schematic, outside sign-off: template at codes 0 and 7, mult_ac, az_step,
-window_gain, the comparator's decision against the channel's own reset, and bit_noise at 20 mV.
+These are design runs outside sign-off, on the schematics with the drawn core from the project's own
+extracted netlist (make extracted): template at codes 0 and 7, mult_ac, az_step, window_gain, the
+comparator's decision against the channel's own reset, and bit_noise at 20 mV.
 """
 import argparse
 import concurrent.futures
 import json
+import os
 import re
 import subprocess
 import sys
@@ -23,6 +25,7 @@ from dolir.waveform import read_table  # noqa: E402
 
 VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.MULTILINE)
 FOLDER = ROOT / "build/crossings"
+CORE = ROOT / "build/extracted/core_own.spice"
 TABLE = ROOT / "doc/crossings.rst"
 
 
@@ -127,8 +130,9 @@ def write_table(corners, results):
         "dolir crossings",
         "==================",
         "",
-        "Each block's shortest bench was run once on the schematic, outside sign-off, at corners that cross",
-        "the specification's ranges (tools/crossings.toml). The table gives the figures of those runs; a",
+        "Each block's shortest bench was run once outside sign-off, on the schematics with the drawn core",
+        "from its extracted netlist (make extracted), at corners that cross the specification's ranges",
+        "(tools/crossings.toml). The table gives the figures of those runs; a",
         "figure outside the bound of its row (template_peak, mult_bw, az_settling, window_growth, the",
         f"comparator's {DECISION_BUDGET_NS} ns decision budget and its decision {RESET_MARGIN_NS} ns ahead of the reset,",
         "snr at 20 mV) is marked miss.",
@@ -153,6 +157,9 @@ def main():
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
     parser.add_argument("--only", nargs="*", metavar="CORNER:BENCH", help="run these again and keep the other results")
     args = parser.parse_args()
+    if not CORE.is_file():
+        raise SystemExit(f"crossings.py: {CORE} is missing; run make extracted first")
+    os.environ["DOLIR_CORE"] = str(CORE)
     corners = tomllib.loads((ROOT / "tools/crossings.toml").read_text())["corner"]
     store = FOLDER / "results.json"
     results = {corner["name"]: {} for corner in corners}

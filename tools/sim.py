@@ -6,7 +6,8 @@
 
 The header matches the one that signoff writes: the kit's corner sections, the seed, the temperature and
 the corner's parameters. Includes of the deck are made absolute, with $PDK_ROOT filled in, so the run
-folder can sit anywhere.
+folder can sit anywhere. Where DOLIR_CORE names a netlist of the drawn core (make extracted writes
+build/extracted/core_own.spice), it stands in for the core's schematic.
 """
 import argparse
 import os
@@ -17,6 +18,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+CORE_VARIABLE = "DOLIR_CORE"
 
 
 def kit_models():
@@ -66,7 +68,29 @@ def body(deck):
         return f"{match[1]}{path.resolve()}"
 
     lines = [re.sub(r"""(?i)^(\.include\s+['"]?)([^'"\s]+)""", absolute, line) for line in lines]
-    return [line for line in lines if line.strip().lower() != ".end"]
+    lines = [line for line in lines if line.strip().lower() != ".end"]
+    return drawn_core(lines) if os.environ.get(CORE_VARIABLE) else lines
+
+
+def drawn_or_schematic(cell):
+    """A leaf cell's netlist: the drawn core's from DOLIR_CORE where it is set, else the schematic."""
+    if cell == "core" and os.environ.get(CORE_VARIABLE):
+        netlist = Path(os.environ[CORE_VARIABLE])
+        if not netlist.is_file():
+            raise SystemExit(f"sim: {CORE_VARIABLE} names no file: {netlist}")
+        return netlist.read_text()
+    return (ROOT / "cells" / f"{cell}.spice").read_text()
+
+
+def drawn_core(lines):
+    """The drawn core from the netlist that DOLIR_CORE names in place of its schematic, inner nets renamed
+    as an extraction names them (xinteg.ga becomes xinteg_ga)."""
+    netlist = Path(os.environ[CORE_VARIABLE]).resolve()
+    if not netlist.is_file():
+        raise SystemExit(f"sim: {CORE_VARIABLE} names no file: {netlist}")
+    schematic = str((ROOT / "cells/core.spice").resolve())
+    lines = [f".include {netlist}" if line.strip() == f".include {schematic}" else line for line in lines]
+    return [re.sub(r"\.(xinteg|xmult)\.", r".\1_", line) for line in lines]
 
 
 def main():
