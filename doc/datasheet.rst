@@ -178,24 +178,24 @@ slow_hot (ss, 1.08 V, 70 C, wcs passives) and fast_cold (ff, 1.32 V, 0 C, bcs pa
      - extracted
    * - Supply power over the data bits, mW (link)
      - <= 5 at typ
-     - 4.30
-     - 3.57
-     - 3.40
-     - 5.31
+     - 4.32
+     - 3.59
+     - 3.42
+     - 5.34
      - extracted
    * - Eye, smallest signed outp - outn at the strobe, 10 mV, mV (link)
      -
-     - 10.2
+     - 9.60
      -
      -
      -
      - extracted
    * - Eye, 20 mV, mV (link, own row)
      - >= 5
-     - 20.5
-     - 14.7
-     - 9.03
-     - 23.9
+     - 20.0
+     - 16.8
+     - 9.85
+     - 21.1
      - extracted
    * - Kept code against the code of the pulse, 10 mV (link)
      -
@@ -220,17 +220,17 @@ slow_hot (ss, 1.08 V, 70 C, wcs passives) and fast_cold (ff, 1.32 V, 0 C, bcs pa
      - extracted
    * - Multiplier bandwidth, RF port to output current, GHz (mult_ac)
      - >= 5
-     - 27.6
-     - 28.6
+     - 27.5
+     - 28.5
      - 25.2
-     - 29.9
+     - 29.8
      - extracted
    * - Multiplier G at the template peak, mS (mult_ac)
      -
-     - 8.11
-     - 8.82
-     - 7.25
-     - 8.92
+     - 8.13
+     - 8.85
+     - 7.27
+     - 8.93
      - extracted
    * - Input-referred noise at 4 GHz, nV/rtHz (noise, .noise)
      - <= 5
@@ -241,17 +241,17 @@ slow_hot (ss, 1.08 V, 70 C, wcs passives) and fast_cold (ff, 1.32 V, 0 C, bcs pa
      - extracted
    * - Auto-zero residue of a 20 mV step after 5 ns, % (az_step)
      - <= 1
-     - 0.014
-     - 0.046
-     - 0.059
-     - 0.0011
+     - 0.72
+     - 0.67
+     - 0.68
+     - 0.64
      - extracted
    * - Window growth, rst opening to strobe (window_gain)
      - <= 2
-     - 0.732
-     - 0.447
-     - 0.338
-     - 1.08
+     - 0.747
+     - 0.774
+     - 0.416
+     - 0.997
      - extracted
    * - Template spectral peak, GHz, codes 0 to 7 (template)
      - 3.1 to 10.6
@@ -269,21 +269,21 @@ slow_hot (ss, 1.08 V, 70 C, wcs passives) and fast_cold (ff, 1.32 V, 0 C, bcs pa
      - schematic
    * - Model against transistors, worst error of outp - outn, % (model)
      - <= 10
-     - 2.78
-     - 6.46
-     - 2.47
-     - 2.12
+     - 3.16
+     - 7.45
+     - 8.58
+     - 7.93
      - model, extracted
    * - Core bandwidth alone, GHz (core_ac, ``signoff/core.toml``)
      - >= 5
-     - 23.7
-     - 24.9
+     - 23.6
+     - 24.8
      - 21.8
-     - 25.6
+     - 25.5
      - extracted, Magic's netlist
 
 The corners do not bound the noise. It is highest at 1.08 V and 70 C, where the multiplier's G is
-smallest (6.24 mS at ff, 1.08 V, 70 C in ``doc/crossings.rst``).
+smallest (6.20 mS at ff, 1.08 V, 70 C in ``doc/crossings.rst``).
 
 5. Per-bit noise and bit-error rate
 ===================================
@@ -305,37 +305,37 @@ gives the clean-clone CI run on the extracted core.
      - slow_hot
      - fast_cold
    * - Noise sigma at the pins, 20 mV run, mV
-     - 1.67
-     - 1.85
-     - 1.86
-     - 1.40
+     - 1.72
+     - 2.12
+     - 1.95
+     - 1.37
    * - Its upper 95% bound over 30 bits, mV
-     - 2.13
-     - 2.37
-     - 2.38
-     - 1.79
+     - 2.19
+     - 2.71
+     - 2.49
+     - 1.75
    * - Aligned signal at the pins, 20 mV, mV
-     - 19.4
-     - 14.3
-     - 10.7
-     - 23.7
+     - 19.0
+     - 17.8
+     - 11.6
+     - 21.4
    * - snr at 20 mV (own row, at least 3.7)
-     - 11.7
-     - 7.73
-     - 5.74
-     - 16.9
+     - 11.1
+     - 8.40
+     - 5.94
+     - 15.6
    * - snr on the bound at 20 mV (own row, at least 3.7)
-     - 9.13
-     - 6.05
-     - 4.49
-     - 13.2
+     - 8.65
+     - 6.57
+     - 4.65
+     - 12.3
    * - snr at 10 mV (own row, at least 3.7)
-     - 5.87
+     - 5.55
      -
      -
      -
    * - snr on the bound at 10 mV (own row, at least 3.7)
-     - 4.59
+     - 4.34
      -
      -
      -
@@ -419,9 +419,9 @@ and its neighbour in the model bench (clean-clone CI run), are listed below.
      - 1
    * - Delay step, ps
      - 15.2
-     - 28.5
+     - 28.6
      - 25.6
-     - 10.8
+     - 10.9
    * - Template centre after the clock edge, ns
      - 1.378
      - 2.056
@@ -471,59 +471,61 @@ The parameters at each corner, extracted core (clean-clone CI run), are listed b
      - slow_hot
      - fast_cold
    * - g1, mS/V
-     - 73.1
+     - 73.0
      - 83.1
      - 70.0
      - 74.1
    * - g3, mS/V^3
-     - -526
-     - -647
-     - -519
-     - -514
+     - -525
+     - -646
+     - -518
+     - -513
    * - Pole, GHz
      - 18.8
-     - 19.0
+     - 18.9
      - 17.8
      - 19.8
    * - Delay, ps
      - 2.1
-     - 2.4
+     - 2.3
      - 2.2
      - 2.1
    * - Integration capacitance, fF
-     - 359
-     - 389
      - 377
-     - 350
+     - 447
+     - 370
+     - 359
    * - Growth, 1/ns
-     - -0.393
-     - -0.622
-     - -0.774
-     - +0.048
+     - -0.320
+     - -0.217
+     - -0.661
+     - -0.250
    * - Window, ns after the clock edge
-     - 0.852 to 1.943
-     - 1.266 to 2.921
-     - 1.387 to 3.067
-     - 0.543 to 1.307
+     - 0.956 to 1.943
+     - 1.426 to 2.921
+     - 1.552 to 3.067
+     - 0.619 to 1.307
    * - Offset at the pins, mV
-     - +0.195
-     - +0.086
-     - +0.040
-     - +0.474
+     - +0.825
+     - +0.726
+     - +0.522
+     - +1.147
 
 The same channel run then takes eight reference bits at rx_code (+/-10 and +/-20 mV, placed -1 to +1
 step from the centre) and three at the check code on rx_code's other side, on transistors, and the
-model runs the same pulses at the same codes. The worst error of outp - outn at the strobe is 2.78,
-6.46, 2.47 and 2.12 % at typ, slow_cold, slow_hot and fast_cold, against a limit of 10 %. The largest
-errors fall on the bits placed one step late, where the correlation is smallest and the even part of
-the multiplier's charge, which the linear model leaves out, weighs most.
+model runs the same pulses at the same codes. The worst error of outp - outn at the strobe is 3.16,
+7.45, 8.58 and 7.93 % at typ, slow_cold, slow_hot and fast_cold, against a limit of 10 %. At the slow
+corners the largest errors fall on the bits placed one step late, where the correlation is smallest
+and the even part of the multiplier's charge, which the linear model leaves out, weighs most. At
+fast_cold the transistors give 6 to 8 % more than the model at every bit at rx_code; the cause of
+that on the drawn core was not found (design note 2.13).
 
 The model_ber bench runs the model bench's block simulations at typ itself, through the sign-off's
 netlist, so its parameters are those of the extracted core, and takes the receiver's per-bit noise
 from bit_noise's own ``.noise`` run through the model's window response, with the comparator's input
-noise in RSS (1.55 mV rms a bit at the pins, an estimate, design note 5.21). White noise is added at
+noise in RSS (1.56 mV rms a bit at the pins, an estimate, design note 5.21). White noise is added at
 the RF port, and Eb is the received energy of one bit there. It also runs the AWGN points with an
-offset of 3.4 and 6.8 mV at the port added, about one and two sigma of the offset at typ. The
+offset of 3.4 and 6.8 mV at the port added, 1.4 and 2.8 times the offset's sigma at typ. The
 clean-clone CI run (30,000 bits a point) gives the figures below.
 
 .. list-table::
@@ -534,27 +536,28 @@ clean-clone CI run (30,000 bits a point) gives the figures below.
      - Value
      - Limit
    * - Eb/N0 at a bit-error rate of 1e-3, AWGN, dB
-     - 8.29
+     - 7.55
      -
    * - AWGN loss against ideal antipodal signalling (6.79 dB), dB
-     - 1.50
+     - 0.76
      - <= 2 (stretch)
    * - The same with 3.4 mV of offset at the port, dB
-     - 2.44
+     - 1.94
      -
    * - The same with 6.8 mV of offset at the port, dB
-     - 4.74
+     - 4.11
      -
-   * - Bit-error rate over 100 LOS realisations at 8.29 dB, 64 data bits each
-     - 0.287
+   * - Bit-error rate over 100 LOS realisations at 7.55 dB, 64 data bits each
+     - 0.290
      - printed (stretch)
 
 The loss comes from the receiver's own noise and from the template, whose shape differs from the
 received monocycle. A Gaussian estimate from the model's noiseless correlation, which holds because
-the model is linear in the port voltage, puts 1e-3 at 7.95 dB (a loss of 1.16 dB); the counted 8.29 dB
+the model is linear in the port voltage, puts 1e-3 at 7.46 dB (a loss of 0.67 dB); the counted 7.55 dB
 lies within the counting error of 30,000 bits, some 30 errors at 1e-3. The offsets of 3.4 and 6.8 mV
-at the port, one and two sigma at typ, cost 0.9 and 3.2 dB more, so at 10 mV the offset, not the
-noise, sets how far the margin reaches (section 6).
+at the port cost 1.2 and 3.4 dB more, so at 10 mV the offset, not the noise, sets how far the margin
+reaches (section 6). On a noiseless preamble the model's search kept code 6 with the pulse on code 5,
+one step off, and the AWGN points run with the receiver on that code.
 
 Over the LOS channel the receiver captures only the paths that fall in its one template, and in
 about half of the realisations the first path arrives with its sign inverted, so the search keeps a code
@@ -732,11 +735,11 @@ warm-up bit, run again on the design as committed), with each block on its own s
      - Power, uW
      - Share, %
    * - core (mult and integ)
-     - 3789
+     - 3806
      - 89.2
    * - tgen
      - 202
-     - 4.8
+     - 4.7
    * - bias
      - 180
      - 4.2
@@ -750,7 +753,7 @@ warm-up bit, run again on the design as committed), with each block on its own s
      - 24
      - 0.6
    * - total
-     - 4249
+     - 4267
      - 100
 
 The link bench's supply power at typ, over the data bits on the extracted core, is in section 4.
@@ -758,11 +761,12 @@ The link bench's supply power at typ, over the data bits on the extracted core, 
 11. Area
 ========
 
-The drawn core (mult and integ) measures 60.60 by 198.10 um, 12,005 um2 by signoff's figure
+The drawn core (mult and integ) measures 60.60 by 227.05 um, 13,759 um2 by signoff's figure
 ``core.area_um2`` (``make layout``); the mirrored routing of design note 2.9 added 393 um2 to the
-11,612 um2 of the first drawing. The other blocks are not drawn yet; their areas below are estimates
-by ``tools/device_area.py --core-um2 12005`` from the devices of their schematics: 1.3 times the MIM
-area, 1.5 times the standard-cell area, and the MOS and resistor area times 55.0, the ratio that gives
+11,612 um2 of the first drawing, and the pair's coupling MIMs, gate switches and resistors (design
+note 2.12) 1,754 um2 more. The other blocks are not drawn yet; their areas below are estimates by
+``tools/device_area.py --core-um2 13759`` from the devices of their schematics: 1.3 times the MIM
+area, 1.5 times the standard-cell area, and the MOS and resistor area times 58.4, the ratio that gives
 the drawn core's own area the same way. The core is rows of matched devices in ABCDDCBA and ABBA order
 with end dummies and single MIM capacitors, so the estimates are likely high for tgen, whose MOS
 capacitors are compact.
@@ -776,28 +780,28 @@ capacitors are compact.
      - Area, um2
      - Source
    * - core (mult and integ)
-     - 35
-     - 12,005
+     - 43
+     - 13,759
      - drawn
    * - tgen
      - 174
-     - 25,071
+     - 26,613
      - estimate
    * - bias (four 2 pF decoupling MIMs)
      - 18
-     - 10,738
+     - 10,961
      - estimate
    * - comp
      - 19
-     - 2,634
+     - 2,791
      - estimate
    * - phases
      - 14
-     - 368
+     - 374
      - estimate
    * - channel
      -
-     - 50,815
+     - 54,498
      - core drawn, rest estimated
 
 .. image:: core_layout.png

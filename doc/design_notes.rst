@@ -249,6 +249,61 @@ signoff itself simulates in ``signoff/core.toml`` keeps the false area, which th
 The mirrored routing makes the false area equal on both sides (fa and fb 5.81 pm2, ga and gb 5.45 pm2).
 Runs: ``signoff extract`` of the core and of the one-device cases.
 
+2.12 Rest difference turned the template's common-mode kick into offset
+-----------------------------------------------------------------------
+Symptom: the offset bench read 6.62 mV sigma over 16 seeds at slow_cold on the schematic, against 4,
+and 6.57 mV over 10 samples at slow_hot on the extracted core. Cause: the mismatch of the core, not
+the gain to the comparator. With the offset bench printing the pins at each strobe (slow_cold, 16
+seeds), the core's mismatch alone gave 6.84 mV at the port (the multiplier's 6.15, the integrator's
+2.38), the comparator's alone 2.33 mV, that of tgen and bias 0.43 mV, and the gain from the port to
+the pins was 0.85 to 1.02 in the core's runs; the same core mismatch gave 1.52 mV at typ. The loops
+absorb a side's current mismatch by moving that node's rest level, so ia and ib rest some 20 to 30 mV
+apart. The cross-coupled pair took each gate from the other node, so its two devices ran at different
+gm. In the window the template's edges lift the nodes' common mode by about 70 mV at slow_cold (35 mV
+at typ), because the followers nearly cut off on the falling lobes (a drain falls to 8 mV at
+slow_cold), and the pair turned about a fifth of the rest difference into a differential step before
+the strobe. A fixed load 2% wider on one side (25 uA, 15 mV of rest difference) moved the pins by 3.0
+mV at slow_cold and 1.5 mV at typ. Fix: the pair's gates are AC-coupled to the opposite node through
+200 fF and held at the nodes' common mode (km, the midpoint of two rhigh resistors, note 2.13) until
+rst opens, so both devices carry the same current whatever the rest difference; with the first cut's
+81 kohm resistors the same 2% load moved the pins by 0.6 mV at slow_cold and 0.1 mV at typ. The pair
+is 10.5u wide, against 7.5u, to make up for the coupling divider and the 22 fF of wiring on ka and kb,
+and the pair's current still follows the dynamic loads' one, as before. Tried and not kept: 8.5u and
+9.5u, whose window gain on the extracted core fell below that of the earlier design at typ and
+slow_hot; the gates held at a fixed-current bias (a diode of one pair finger on 50 uA from iref),
+which spread the window gain less over corners but read 6.12 and 7.46 mV at slow_cold and slow_hot
+over 16 seeds on the schematic. The gates are released on rst rather than az: released on az, the az
+and azb edges left 0.04 fC more on kb than on ka and the offset with no mismatch read -0.94 mV on the
+extracted core; the closed switches share that kick out. For the same reason the row of those switches
+repeats its left half instead of mirroring it (layout/core.py). With the fix the offset bench reads
+2.46 mV sigma at typ over 30 samples, and 2.23, 3.39 and 2.81 mV at slow_cold, slow_hot and fast_cold
+over 10 each, on the extracted core; the mean at typ, -2.19 mV, misses its own row
+(``signoff/pending``). Runs: ``tools/sim.py benches/offset.sp`` with 16 seeds a corner on the
+schematic, whole and with each block's mismatch off; quiet channel bits with one device 2% wider;
+``window_gain`` at the corners and crossings on each variant's extracted core; ``signoff sim
+signoff/dolir.toml offset`` at the four corners on the extracted core.
+
+2.13 The hold node of the pair's gates lagged the common mode
+--------------------------------------------------------------
+Symptom: with the pair's gates held through 81 kohm resistors, ``model_agreement`` read 13.7% at
+slow_hot and 10.1% at fast_cold on the extracted core, against 2.3 and 3.7% on the schematic, and the
+transistors gave 7 to 14% more than the model at every reference bit. The charge injected at three
+times and the multiplier's charge no longer met the same integrator. Cause: km, the resistors'
+midpoint, had 40 kohm and about 15 fF to ground, and its track ran beside rstb with 5.2 fF. At
+slow_hot the rising rstb lifted km from 0.37 to 0.59 V as the window opened, against a common mode of
+0.40 V, and km relaxed through the window, feeding the nodes a common-mode current that changed
+through the window. In copies of the extracted netlist at slow_hot, km driven by an ideal common-mode
+source read 5.0%; the rstb coupling removed alone, 11.2%; 40, 20 and 10 kohm resistors, 9.0, 6.7 and
+5.8%. Fix: the km track moved off rstb with a vss track between (0.64 fF left), and 40 kohm resistors,
+12 uS across the nodes. Tried and not kept: 20 kohm, which read 6.6% at slow_hot but 4.02 mV for
+``offset_sigma_slow_hot``; a 24 fF MIM from each node to km, 10.9% at slow_hot and 9.0% at fast_cold.
+With the fix ``model_agreement`` reads 3.16, 7.45, 8.58 and 7.93% at typ, slow_cold, slow_hot and
+fast_cold. Not found: why the transistors still give 6 to 8% more than the model at every bit at
+fast_cold; km driven by the ideal source read 7.0% there, so km is not the cause at that corner. Runs:
+``python3 -m dolir.model_bench --corner slow_hot`` (and fast_cold) with ``DOLIR_CORE`` naming each
+edited copy of ``build/extracted/core_own.spice``; ``signoff sim signoff/dolir.toml model`` and
+``offset`` at the four corners.
+
 3. Comparator
 =============
 
@@ -307,8 +362,8 @@ is 3.99 mV with the comparator's mismatch switched off (mm_ok = 0 in a copy of c
 4.50 mV with that of tgen and bias off, so the comparator and the template drive share the rest.
 Tried: a comparator with its input pair (40u by 1u) and latch NMOS (16u) twice as large read
 6.41 mV against 5.63 mV with the present comparator over the same 10 seeds on the schematic, because
-its larger input capacitance lowers the coupling divider, so it was not kept. Not fixed; open in
-``signoff/pending``. Runs: ``offset`` at slow_hot with 10 samples, whole and with each share off;
+its larger input capacitance lowers the coupling divider, so it was not kept. The larger share was
+the core's, not the comparator's: note 2.12 gives the cause and its fix. Runs: ``offset`` at slow_hot with 10 samples, whole and with each share off;
 ``tools/sim.py benches/offset.sp --corner slow_hot --seed 1..10`` on both comparators.
 
 3.7 Resets closed before a quiet bit was decided

@@ -156,8 +156,9 @@ stated.
        coarse switch's injection is corrected by the fine loop, and the fine switch's is under 0.1 mV
        at the node. The common mode of the template, found while closing this row, is the larger term
        (design note 1.8).
-     - ``offset_sigma`` (30 samples, typ): 3.39 mV, met; own row ``offset_sigma_slow_hot`` (10
-       samples): 6.01 mV, not met and listed in ``signoff/pending`` (design note 3.6).
+     - ``offset_sigma`` (30 samples, typ): 2.46 mV; own rows ``offset_sigma_slow_cold``,
+       ``offset_sigma_slow_hot`` and ``offset_sigma_fast_cold`` (10 samples each): 2.23, 3.39 and
+       2.81 mV, all met (design notes 3.6 and 2.12).
    * - 13
      - The cross-coupled pair regenerates at fast_cold, and nothing bounds it.
      - moderate
@@ -234,14 +235,16 @@ note 5.10) unless stated.
      - The systematic offset removed (findings 16 and 19) and held by own rows on the offset mean; the
        offset trim is later work.
      - own rows ``offset_mean_high`` and ``offset_mean_low`` (30 samples at typ, within 1 mV);
-       ``offset_sigma`` and ``offset_sigma_slow_hot``.
+       ``offset_mean_low`` reads -2.19 mV, unmet (``signoff/pending``); ``offset_sigma`` and the
+       own sigma rows at the other corners.
    * - 16
      - The core's routing gives a systematic offset that no sigma row sees: azb coupled 0.833 fF to
        fa and 1.065 fF to fb, and fa - fb stepped by about 1 mV when az opened.
      - serious
      - Every differential pair of nets routed as a mirror image about the core's axis, the vcmp spine
-       doubled (design note 2.9). All 74 a-to-b couplings agree within 2% or 0.03 fF; the offset
-       with no mismatch reads -0.31 mV at typ and slow_hot.
+       doubled (design note 2.9). The largest a-to-b difference is 0.15 fF, under 1.2%; the
+       offset with no mismatch reads -0.94 mV at typ, -0.31 mV with each mirrored coupling set to
+       its pair's mean in a copy of the netlist.
      - own rows ``offset_mean_high`` and ``offset_mean_low``; ``signoff run signoff/core.toml``
        (DRC, LVS, ``core_bw``).
    * - 17
@@ -256,9 +259,9 @@ note 5.10) unless stated.
    * - 18
      - The template's common-mode null is set at typ, while the offset it drives is worst at slow_hot.
      - serious
-     - Not changed here: the null set by the sensitivity at slow_hot is the fourth attempt at the open
-       row, with the offset trim.
-     - ``offset_sigma_slow_hot``, open in ``signoff/pending``.
+     - The null stays set at typ. The pair's gates are held at the nodes' common mode until the
+       window, so the kick that the null leaves gives no differential current (design note 2.12).
+     - ``offset_sigma_slow_cold``, ``offset_sigma_slow_hot`` and ``offset_sigma_fast_cold``, met.
    * - 19
      - The comparator's inputs were reset 0.33 to 0.78 ns after the strobe, before a quiet bit had
        decided (0.67 to 1.95 ns).
@@ -328,3 +331,8 @@ note 5.10) unless stated.
      - Six seeds show the bits independent and the spread what 30 bits give (design note 5.14).
        bit_noise also prints the snr on the upper 95% bound of sigma.
      - own rows ``snr_bound_10mv`` and ``snr_bound_20mv``; ``tools/noise_seeds.py``.
+   * - 32
+     - The offset row names no corner but ran at typ and slow_hot only; slow_cold read 6.62 mV.
+     - serious
+     - The pair's gates AC-coupled and held at the nodes' common mode (design notes 2.12, 2.13).
+     - own rows ``offset_sigma_slow_cold`` and ``offset_sigma_fast_cold``.

@@ -43,30 +43,30 @@ datasheet, doc/datasheet.rst, gives these figures with the rest of the channel's
 |---|---|---|---|---|---|---|---|
 | bits correct of 64, 10 mV (link) | 64 | 64 | | | | extracted core | met |
 | bits correct of 64, 20 mV (link) | 64 | 64 | 64 | 64 | 64 | extracted core | met |
-| supply power, mW (link, 10 mV) | at most 5 | 4.30 | | | | extracted core | met |
-| multiplier bandwidth, GHz (mult_ac) | at least 5 | 27.6 | 28.6 | 25.2 | 29.9 | extracted core | met |
+| supply power, mW (link, 10 mV) | at most 5 | 4.32 | | | | extracted core | met |
+| multiplier bandwidth, GHz (mult_ac) | at least 5 | 27.5 | 28.5 | 25.2 | 29.8 | extracted core | met |
 | input-referred noise at 4 GHz, nV/rtHz (noise, .noise) | at most 5 | 3.56 | 3.12 | 4.02 | 3.25 | extracted core | met |
-| correlation offset sigma, mV (offset, 30 samples) | at most 4 | 3.73 (mean +0.38) | | | | extracted core | met |
-| auto-zero residue after 5 ns, % (az_step) | at most 1 | 0.014 | 0.046 | 0.059 | 0.0011 | extracted core | met |
+| correlation offset sigma, mV (offset, 30 samples) | at most 4 | 2.46 (mean -2.19) | | | | extracted core | met |
+| auto-zero residue after 5 ns, % (az_step) | at most 1 | 0.72 | 0.67 | 0.68 | 0.64 | extracted core | met |
 | template spectral peak, GHz, codes 0 to 7 (template) | 3.1 to 10.6 | 5.71 to 5.72 | 4.01 | 3.98 | 7.63 to 7.64 | schematic tgen, extracted core as load | met |
-| model against transistors, worst error, % (model) | at most 10 | 2.78 | 6.46 | 2.47 | 2.12 | model and extracted core | met |
-| model AWGN loss at 1e-3, dB (model_ber, stretch) | at most 2 | 1.50 | | | | model, parameters from the extracted core | met |
-| model BER over the LOS channel, 100 realisations (model_ber, stretch) | printed | 0.287 | | | | model | printed |
+| model against transistors, worst error, % (model) | at most 10 | 3.16 | 7.45 | 8.58 | 7.93 | model and extracted core | met |
+| model AWGN loss at 1e-3, dB (model_ber, stretch) | at most 2 | 0.76 | | | | model, parameters from the extracted core | met |
+| model BER over the LOS channel, 100 realisations (model_ber, stretch) | printed | 0.290 | | | | model | printed |
 | failed cases of the logic bench (logic_tb) | 0 | 0 | | | | model in Verilator | met |
 | unknown outputs after reset (logic_reset) | 0 | 0 | | | | Icarus | met |
 | routing violations (logic_flow) | 0 | 0 | | | | stock ORFS flow | met |
 | setup slack, slow and fast, 5% derate, ns (logic_flow) | at least 0 | 3.37 | | | | stock ORFS flow | met |
 | hold slack, slow and fast, 5% derate, ns (logic_flow) | at least 0 | 0.19 | | | | stock ORFS flow | met |
-| core bandwidth, GHz (core_ac, core alone) | at least 5 | 23.7 | 24.9 | 21.8 | 25.6 | extracted core, Magic's netlist | met |
+| core bandwidth, GHz (core_ac, core alone) | at least 5 | 23.6 | 24.8 | 21.8 | 25.5 | extracted core, Magic's netlist | met |
 | kept code error, 20 mV (link, own row) | at most 1 | 1 | 0 | 0 | 1 | extracted core | met |
-| eye at the strobe, 20 mV, mV (link, own row) | at least 5 | 20.5 | 14.7 | 9.03 | 23.9 | extracted core | met |
-| per-bit snr, 10 mV (bit_noise, own row, .noise estimate) | at least 3.7 | 5.87 | | | | extracted core | met |
-| per-bit snr, 20 mV (bit_noise, own row, .noise estimate) | at least 3.7 | 11.7 | 7.73 | 5.74 | 16.9 | extracted core | met |
-| per-bit snr on the 95% bound of sigma, 10 mV (bit_noise, own row) | at least 3.7 | 4.59 | | | | extracted core | met |
-| per-bit snr on the 95% bound of sigma, 20 mV (bit_noise, own row) | at least 3.7 | 9.13 | 6.05 | 4.49 | 13.2 | extracted core | met |
-| window growth (window_gain, own row) | at most 2 | 0.732 | 0.447 | 0.338 | 1.08 | extracted core | met |
-| offset mean, mV (offset, 30 samples, own rows high and low) | -1 to +1 | +0.38 | | | | extracted core | met |
-| offset sigma at slow_hot, mV (offset, 10 samples, own row) | at most 4 | | | 6.57 (mean -0.44) | | extracted core | not met |
+| eye at the strobe, 20 mV, mV (link, own row) | at least 5 | 20.0 | 16.8 | 9.85 | 21.1 | extracted core | met |
+| per-bit snr, 10 mV (bit_noise, own row, .noise estimate) | at least 3.7 | 5.55 | | | | extracted core | met |
+| per-bit snr, 20 mV (bit_noise, own row, .noise estimate) | at least 3.7 | 11.1 | 8.40 | 5.94 | 15.6 | extracted core | met |
+| per-bit snr on the 95% bound of sigma, 10 mV (bit_noise, own row) | at least 3.7 | 4.34 | | | | extracted core | met |
+| per-bit snr on the 95% bound of sigma, 20 mV (bit_noise, own row) | at least 3.7 | 8.65 | 6.57 | 4.65 | 12.3 | extracted core | met |
+| window growth (window_gain, own row) | at most 2 | 0.747 | 0.774 | 0.416 | 0.997 | extracted core | met |
+| offset mean, mV (offset, 30 samples, own rows high and low) | -1 to +1 | -2.19 | | | | extracted core | not met (low) |
+| offset sigma at the other corners, mV (offset, 10 samples, own rows) | at most 4 | | 2.23 (mean -1.50) | 3.39 (mean -2.00) | 2.81 (mean -1.88) | extracted core | met |
 | search cases at the bank ends and kept code (acq_cases, own rows) | 0 | 0 | | | | logic in Icarus | met |
 | wrong states after reset (logic_reset, own row) | 0 | 0 | | | | logic in Icarus | met |
 
@@ -74,20 +74,22 @@ Further figures of the same run, which carry no limit:
 
 | Figure | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| G at the template peak, mS (mult_ac) | 8.11 | 8.82 | 7.25 | 8.92 |
+| G at the template peak, mS (mult_ac) | 8.13 | 8.85 | 7.27 | 8.93 |
 | template generator power, uW (template, code 0 to 7) | 202 to 204 | 155 to 157 | 156 to 158 | 259 to 262 |
-| per-bit noise sigma at the comparator pins, mV (bit_noise, 20 mV) | 1.67 | 1.85 | 1.86 | 1.40 |
-| its upper 95% bound over 30 bits, mV (bit_noise) | 2.13 | 2.37 | 2.38 | 1.79 |
-| signal at the comparator pins, 20 mV aligned, mV (bit_noise) | 19.4 | 14.3 | 10.7 | 23.7 |
-| delay step of the running channel, ps (model bench) | 15.2 | 28.5 | 25.6 | 10.8 |
-| eye at 10 mV, mV (link) | 10.2 | | | |
-| model AWGN loss with 3.4 and 6.8 mV of offset at the port, dB (model_ber) | 2.44, 4.74 | | | |
+| per-bit noise sigma at the comparator pins, mV (bit_noise, 20 mV) | 1.72 | 2.12 | 1.95 | 1.37 |
+| its upper 95% bound over 30 bits, mV (bit_noise) | 2.19 | 2.71 | 2.49 | 1.75 |
+| signal at the comparator pins, 20 mV aligned, mV (bit_noise) | 19.0 | 17.8 | 11.6 | 21.4 |
+| delay step of the running channel, ps (model bench) | 15.2 | 28.6 | 25.6 | 10.9 |
+| eye at 10 mV, mV (link) | 9.60 | | | |
+| model AWGN loss with 3.4 and 6.8 mV of offset at the port, dB (model_ber) | 1.94, 4.11 | | | |
 | CPU time of one 98-bit link run in CI, s | 1695 to 1703 | 1686 | 1557 | 1674 |
 
 The corners do not bound the noise. It is highest at 1.08 V and 70 C, where the multiplier's G is
 smallest (doc/datasheet.rst, section 4). The offset mean is that of the 30 samples at typ; the mean
-at slow_hot, over its 10 samples, is given beside its sigma. The open row and the parts not built yet
-are listed, with their figures and reasons, in `signoff/pending`.
+at each other corner, over its 10 samples, is given beside its sigma. The mean at typ misses its own
+row at -2.19 mV: with no mismatch the offset reads -0.94 mV, and the spread of a 30-sample mean is
+0.45 mV (doc/datasheet.rst, section 6). The open rows and the parts not built yet are listed, with
+their figures and reasons, in `signoff/pending`.
 
 ### Run time
 
@@ -118,15 +120,16 @@ later resets first came from five kit delay cells, which made every channel tran
 delays them (design notes 3.10 and 5.23), 125 s for the same cut and 1557 to 1703 s for a whole link
 run in CI against 2109 to 2206 s.
 
-The drawn core, mult and integ as one cell, measures 60.60 by 198.10 um (12,005 um2 by signoff's
+The drawn core, mult and integ as one cell, measures 60.60 by 227.05 um (13,759 um2 by signoff's
 figure `core.area_um2`); its routing is a mirror image about the cell's vertical axis (design note
-2.9). doc/core_layout.png is drawn from `make layout` by `layout/plot.py`.
+2.9), but for the row of the pair-gate switches, which repeats its left half (design note 2.12). doc/core_layout.png is drawn from `make layout` by `layout/plot.py`.
 
 ![drawn core](doc/core_layout.png)
 
-Each block's shortest bench was also run once on the schematic at corners that cross the
-specification's ranges (1.32 V at ss and 0 C, 1.08 V at ff and 70 C, passives against transistors):
-doc/crossings.rst, written by `tools/crossings.py`. No figure there is outside its bound.
+Each block's shortest bench was also run once, on the schematics with the drawn core's extracted
+netlist, at corners that cross the specification's ranges (1.32 V at ss and 0 C, 1.08 V at ff and 70
+C, passives against transistors): doc/crossings.rst, written by `tools/crossings.py`. No figure there
+is outside its bound.
 
 The one-bit waveforms at typ with a 10 mV aligned pulse (doc/bit_typ.png) come from the design run
 `benches/bit_wave.sp` on the schematic, drawn by `tools/plot_bit.py`.
