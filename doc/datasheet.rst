@@ -213,10 +213,10 @@ slow_hot (ss, 1.08 V, 70 C, wcs passives) and fast_cold (ff, 1.32 V, 0 C, bcs pa
      - extracted
    * - CPU time of one 98-bit link run in CI, s
      -
-     - 1695 to 1703
-     - 1686
-     - 1557
-     - 1674
+     - 745 to 758
+     - 760
+     - 724
+     - 750
      - extracted
    * - Multiplier bandwidth, RF port to output current, GHz (mult_ac)
      - >= 5
@@ -344,7 +344,7 @@ The signal scales with the input and the noise does not, so the error rate of on
 alone is Q(snr) at any amplitude, with snr scaled from the 20 mV run. The plot
 (``doc/bit_error_amplitude.png``, drawn by ``tools/datasheet_plots.py`` from the clean-clone CI run)
 leaves out the offset of section 6, which shifts each curve by the offset over the signal per mV. At
-10 mV the rate is about 2e-9 at typ, 5e-5 at slow_cold and 2e-3 at slow_hot.
+10 mV the rate is about 2e-8 at typ, 1e-5 at slow_cold and 1.5e-3 at slow_hot.
 
 .. image:: bit_error_amplitude.png
 
@@ -354,6 +354,7 @@ leaves out the offset of section 6, which shifts each curve by the offset over t
 The correlation offset is the signed RF amplitude at which the decision turns, found by a binary
 search of the channel at rx_code over fixed-seed mismatch samples, untrimmed, one transient a
 sample whose decisions come from bits 2 to 8 (offset bench, extracted core, the clean-clone CI run).
+The search resolves 0.625 mV.
 
 .. list-table::
    :header-rows: 1
@@ -364,30 +365,39 @@ sample whose decisions come from bits 2 to 8 (offset bench, extracted core, the 
      - Limit
      - Samples
    * - Offset sigma at typ, mV
-     - 3.73
+     - 2.46
      - <= 4
      - 30
    * - Offset mean at typ, mV (own rows)
-     - +0.38
+     - -2.19
      - -1 to +1
-     - 30
-   * - Offset sigma at slow_hot, mV (own row)
-     - 6.57
+     - 30, not met
+   * - Offset sigma at slow_cold, mV (own row)
+     - 2.23
      - <= 4
-     - 10, not met
-   * - Offset mean at slow_hot, mV
-     - -0.44
-     -
      - 10
+   * - Offset sigma at slow_hot, mV (own row)
+     - 3.39
+     - <= 4
+     - 10
+   * - Offset sigma at fast_cold, mV (own row)
+     - 2.81
+     - <= 4
+     - 10
+   * - Offset mean at slow_cold, slow_hot and fast_cold, mV
+     - -1.50, -2.00, -1.88
+     -
+     - 10 each
 
-At slow_hot the gain from the RF port to the comparator pins is 0.49 against 0.85 at typ, because
-the integration nodes leak (window growth 0.37), so the offsets of the comparator and of the template
-drive weigh more there. With the same 10 draws, the comparator's mismatch alone off gives 3.99 mV
-and that of tgen and bias off gives 4.50 mV (both on Magic's netlist of the earlier core, 6.01 mV
-with all mismatch on). A comparator with its input pair and latch NMOS twice as
-large was tried on the schematic (10 seeds at slow_hot, ``tools/sim.py benches/offset.sp``): 6.41 mV
-against 5.63 mV with the present comparator, because its input capacitance lowers the coupling
-divider, so it was not kept. The row stays open (``signoff/pending``).
+The sigma meets its limit at every corner. The integrator's cross-coupled pair has its gates coupled
+to the opposite node through 200 fF and held at the nodes' common mode until the window opens, so
+the rest difference that the auto-zero loops leave between the nodes does not turn the template's
+common-mode kick into offset (design note 2.12). The mean at typ does not meet its own row: -2.19 mV
+against at least -1. With no mismatch the offset reads -0.94 mV, and about 0.6 mV of that is the
+routing's residual asymmetry (-0.31 mV with each mirrored coupling set to its pair's mean in a copy of
+the netlist). Seeds 31 to 60, run outside sign-off, give a mean of -1.15 mV with a sigma of 2.69 mV,
+so the rest of the miss lies within the spread of a 30-sample mean, 0.45 mV. The row stays open
+(``signoff/pending``).
 
 7. Template
 ===========
@@ -809,10 +819,11 @@ capacitors are compact.
 12. Open items
 ==============
 
-``signoff/pending`` lists what is not met. The offset sigma at slow_hot (section 6) is 6.57 mV
-against 4 on the own netlist of the present core, after three attempts on earlier designs (6.01 mV
-at best, on Magic's netlist). CI takes 331.4 CPU minutes against its budget of 200 (README, run
-time).
+``signoff/pending`` lists what is not met. The offset mean at typ (section 6) is -2.19 mV against
+at least -1. The logic bench's parameter files come from the schematic before the pair's gates were
+AC-coupled; written again from the present schematic they make two of its 39 cases fail
+(``model_params_earlier_schematic``). CI took 159.5 CPU minutes, within its budget of 200, on a
+faster machine than the run before it (README, run time).
 Signoff's own extraction gives the shorted switch dummies a false source area, which the project's
 netlist corrects (``tool_shorted_dummy_area``). The LOS bit-error rate is printed and gates nothing.
 The two-step auto-zero has had its independent review (``doc/design_review.rst``, section 4).

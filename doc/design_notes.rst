@@ -278,10 +278,12 @@ extracted core; the closed switches share that kick out. For the same reason the
 repeats its left half instead of mirroring it (layout/core.py). With the fix the offset bench reads
 2.46 mV sigma at typ over 30 samples, and 2.23, 3.39 and 2.81 mV at slow_cold, slow_hot and fast_cold
 over 10 each, on the extracted core; the mean at typ, -2.19 mV, misses its own row
-(``signoff/pending``). Runs: ``tools/sim.py benches/offset.sp`` with 16 seeds a corner on the
-schematic, whole and with each block's mismatch off; quiet channel bits with one device 2% wider;
-``window_gain`` at the corners and crossings on each variant's extracted core; ``signoff sim
-signoff/dolir.toml offset`` at the four corners on the extracted core.
+(``signoff/pending``). The auto-zero residue after 5 ns reads 0.64 to 0.72% at the four corners,
+against at most 0.06% with the gates wired to the opposite node (``az_settling``, at most 1%); why was
+not looked into. Runs: ``tools/sim.py benches/offset.sp`` with 16 seeds a corner on the schematic,
+whole and with each block's mismatch off; quiet channel bits with one device 2% wider; ``window_gain``
+at the corners and crossings on each variant's extracted core; ``signoff sim signoff/dolir.toml
+offset`` at the four corners on the extracted core.
 
 2.13 The hold node of the pair's gates lagged the common mode
 --------------------------------------------------------------

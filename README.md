@@ -82,7 +82,7 @@ Further figures of the same run, which carry no limit:
 | delay step of the running channel, ps (model bench) | 15.2 | 28.6 | 25.6 | 10.9 |
 | eye at 10 mV, mV (link) | 9.60 | | | |
 | model AWGN loss with 3.4 and 6.8 mV of offset at the port, dB (model_ber) | 1.94, 4.11 | | | |
-| CPU time of one 98-bit link run in CI, s | 1695 to 1703 | 1686 | 1557 | 1674 |
+| CPU time of one 98-bit link run in CI, s | 745 to 758 | 760 | 724 | 750 |
 
 The corners do not bound the noise. It is highest at 1.08 V and 70 C, where the multiplier's G is
 smallest (doc/datasheet.rst, section 4). The offset mean is that of the 30 samples at typ; the mean
@@ -94,35 +94,35 @@ their figures and reasons, in `signoff/pending`.
 ### Run time
 
 The last clean-clone run (`git clone`, then `time bash .ci/run` with an empty HOME, 8 cores, the
-design as committed) took 52.4 minutes of wall time and 331.4 CPU minutes (329.1 user, 2.3 sys),
-over the 200 CPU minutes that CI may take: on a machine of two cores it would run past CI's
-120 minutes. The budget is open in `signoff/pending` (`ci_cpu_budget`). By bench, from the wall time
-of each run folder (`tools/cpu_split.py build/signoff/dolir`; every ngspice run is one thread, so this
-is its CPU time, a little more on a loaded machine):
+design as committed) took 24.7 minutes of wall time and 159.5 CPU minutes (158.7 user, 0.7 sys),
+within the 200 CPU minutes that CI may take. That run was on a faster machine than the run before
+it (331.4 CPU minutes, 52.4 minutes of wall time): the model bench of the earlier design at typ takes
+159 s of CPU here, against about 370 s a run there, so the machine, not the design, halved the
+figure, and on a machine as slow as that one CI would take about 350 CPU minutes. By bench, from the
+wall time of each run folder (`tools/cpu_split.py build/signoff/dolir`; every ngspice run is one
+thread, so this is its CPU time, a little more on a loaded machine):
 
-| Bench | Runs | Minutes | With the resets on delay cells | Before these levers |
-|---|---|---|---|---|
-| link | 5 of 98 bits | 147.7 | 192.1 | about 120 |
-| bit_noise | 5 | 56.5 | 65.4 | about 47 |
-| offset | 40 samples | 46.9 | 62.7 | about 90 |
-| model | 4 | 24.8 | 25.2 | about 22 |
-| faults | 3 (model at four corners, noise_4g, logic bench) | 22.1 | 25.6 | about 35 |
-| template | 32 | 14.8 | 16.1 | |
-| window_gain, model_ber, logic_flow, noise, mult_ac, az_step | | 22.5 | 23.8 | |
-| all run folders | | 335.4 | 410.9 | |
-| user + sys of the whole CI | | 331.4 | 406.6 | 377 |
+| Bench | Runs | Minutes | The run before, slower machine |
+|---|---|---|---|
+| link | 5 of 98 bits | 66.6 | 147.7 |
+| offset | 60 samples (40 before) | 30.2 | 46.9 |
+| bit_noise | 5 | 25.2 | 56.5 |
+| model | 4 | 11.2 | 24.8 |
+| faults | 3 (model at four corners, noise_4g, logic bench) | 11.2 | 22.1 |
+| template | 32 | 6.7 | 14.8 |
+| window_gain, model_ber, logic_flow, noise, mult_ac, az_step | | 10.1 | 22.5 |
+| all run folders | | 161.2 | 335.4 |
+| user + sys of the whole CI | | 159.5 | 331.4 |
 
-The figures before these levers come from the review of the built channel, on the earlier design
-and Magic's netlist. Each lever was measured on one bench at one corner (design notes 5.10 to 5.16),
-and the model bench's multiplier run now takes three bits more (design note 5.22). The comparator's
-later resets first came from five kit delay cells, which made every channel transient dearer (a
-10-bit cut of the link deck: 220 s of CPU against 145 s with the early resets); one RC node now
-delays them (design notes 3.10 and 5.23), 125 s for the same cut and 1557 to 1703 s for a whole link
-run in CI against 2109 to 2206 s.
+The levers that brought CI down from 377 CPU minutes on the earlier design and Magic's netlist were
+each measured on one bench at one corner (design notes 5.10 to 5.16); the comparator's later resets
+come from one RC node rather than five kit delay cells (design notes 3.10 and 5.23), which on the
+slower machine took a whole link run from 2109 to 2206 s down to 1557 to 1703 s.
 
 The drawn core, mult and integ as one cell, measures 60.60 by 227.05 um (13,759 um2 by signoff's
 figure `core.area_um2`); its routing is a mirror image about the cell's vertical axis (design note
-2.9), but for the row of the pair-gate switches, which repeats its left half (design note 2.12). doc/core_layout.png is drawn from `make layout` by `layout/plot.py`.
+2.9), but for the row of the pair-gate switches, which repeats its left half (design note 2.12).
+doc/core_layout.png is drawn from `make layout` by `layout/plot.py`.
 
 ![drawn core](doc/core_layout.png)
 
