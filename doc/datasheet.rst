@@ -575,9 +575,9 @@ about four steps early, where the template's other lobe correlates weakly. The r
 high at every Eb/N0. The curves of ``make ber`` on the design as committed (100,000 bits a point
 over AWGN, 200 realisations of 256 data bits a point over the LOS channel, run folder ``build/ber``)
 are drawn in ``doc/ber_model.png`` by ``tools/datasheet_plots.py``. That run takes its parameters from
-the model bench's block runs at typ on the schematic, outside signoff, so its noise is 2.17 mV a bit
-at the pins against 1.55 mV on the extracted core, with a larger signal as well; it reaches 1e-3 at
-about 7.9 dB (between its points at 7 and 8 dB), as the Gaussian estimate of the CI's run does.
+the model bench's block runs at typ on the schematic, outside signoff, so its noise is 2.86 mV a bit
+at the pins against 1.56 mV on the extracted core, with a larger signal as well; it reaches 1e-3 at
+about 8.0 dB (1.01e-3 at its point at 8 dB), against 7.55 dB counted in the CI's run.
 
 .. image:: ber_model.png
 
@@ -596,86 +596,86 @@ correlation, and the ideal column is Q(sqrt(2 Eb/N0)).
      - Ideal
    * - AWGN
      - 4
-     - 2166 of 100000
-     - 0.0217
-     - 0.0219
+     - 2303 of 100000
+     - 0.023
+     - 0.0227
      - 0.0125
    * - AWGN
      - 5
-     - 1185 of 100000
-     - 0.0118
-     - 0.0121
+     - 1299 of 100000
+     - 0.013
+     - 0.0127
      - 0.00595
    * - AWGN
      - 6
-     - 588 of 100000
-     - 0.00588
-     - 0.00588
+     - 654 of 100000
+     - 0.00654
+     - 0.00626
      - 0.00239
    * - AWGN
      - 7
-     - 251 of 100000
-     - 0.00251
-     - 0.00246
+     - 281 of 100000
+     - 0.00281
+     - 0.00267
      - 0.000773
    * - AWGN
      - 8
-     - 91 of 100000
-     - 0.00091
-     - 0.000859
+     - 101 of 100000
+     - 0.00101
+     - 0.000954
      - 0.000191
    * - AWGN
      - 9
-     - 20 of 100000
-     - 0.0002
-     - 0.000241
+     - 30 of 100000
+     - 0.0003
+     - 0.000277
      - 3.36e-05
    * - AWGN
      - 10
-     - 5 of 100000
-     - 5e-05
-     - 5.27e-05
+     - 7 of 100000
+     - 7e-05
+     - 6.33e-05
      - 3.87e-06
    * - LOS
      - 6
-     - 16971 of 51200
-     - 0.331
+     - 16494 of 51200
+     - 0.322
      -
      - 0.00239
    * - LOS
      - 9
-     - 13727 of 51200
-     - 0.268
+     - 12886 of 51200
+     - 0.252
      -
      - 3.36e-05
    * - LOS
      - 12
-     - 10222 of 51200
-     - 0.2
+     - 9946 of 51200
+     - 0.194
      -
      - 9.01e-09
    * - LOS
      - 15
-     - 7279 of 51200
-     - 0.142
+     - 7350 of 51200
+     - 0.144
      -
      - 9.12e-16
    * - LOS
      - 18
-     - 5317 of 51200
-     - 0.104
+     - 5294 of 51200
+     - 0.103
      -
      - 1.4e-29
    * - LOS
      - 21
-     - 4129 of 51200
-     - 0.0806
+     - 3984 of 51200
+     - 0.0778
      -
      - 5.3e-57
    * - LOS
      - 24
-     - 3199 of 51200
-     - 0.0625
+     - 3382 of 51200
+     - 0.0661
      -
      - 1.44e-111
 

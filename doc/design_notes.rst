@@ -357,16 +357,17 @@ bootstrap. Run: waveform runs of the comparator at typ.
 3.6 Offset at slow_hot above its own row
 ----------------------------------------
 Symptom: 6.01 mV sigma over 10 samples at slow_hot against 4, with 3.39 mV over 30 at typ, on the
-extracted core. Cause: the spread at the comparator pins is about 2.9 mV at both corners, but the
-gain from the RF port to the pins is 0.49 at slow_hot against 0.85 at typ (signal of ``bit_noise``),
-because the integration nodes leak more there (window gain 0.37). With the same 10 draws the figure
-is 3.99 mV with the comparator's mismatch switched off (mm_ok = 0 in a copy of comp.spice) and
-4.50 mV with that of tgen and bias off, so the comparator and the template drive share the rest.
-Tried: a comparator with its input pair (40u by 1u) and latch NMOS (16u) twice as large read
-6.41 mV against 5.63 mV with the present comparator over the same 10 seeds on the schematic, because
-its larger input capacitance lowers the coupling divider, so it was not kept. The larger share was
-the core's, not the comparator's: note 2.12 gives the cause and its fix. Runs: ``offset`` at slow_hot with 10 samples, whole and with each share off;
-``tools/sim.py benches/offset.sp --corner slow_hot --seed 1..10`` on both comparators.
+extracted core. Cause: the spread at the comparator pins is about 2.9 mV at both corners, but the gain
+from the RF port to the pins is 0.49 at slow_hot against 0.85 at typ (signal of ``bit_noise``),
+because the integration nodes leak more there (window gain 0.37). With the same 10 draws the figure is
+3.99 mV with the comparator's mismatch switched off (mm_ok = 0 in a copy of comp.spice) and 4.50 mV
+with that of tgen and bias off, so the comparator and the template drive share the rest. Tried: a
+comparator with its input pair (40u by 1u) and latch NMOS (16u) twice as large read 6.41 mV against
+5.63 mV with the present comparator over the same 10 seeds on the schematic, because its larger input
+capacitance lowers the coupling divider, so it was not kept. At slow_cold the core's mismatch carried
+the larger share; note 2.12 gives its cause and the fix, after which this corner reads 3.39 mV. Runs:
+``offset`` at slow_hot with 10 samples, whole and with each share off; ``tools/sim.py
+benches/offset.sp --corner slow_hot --seed 1..10`` on both comparators.
 
 3.7 Resets closed before a quiet bit was decided
 -------------------------------------------------
