@@ -96,11 +96,11 @@ their figures and reasons, in `signoff/pending`.
 The last clean-clone run (`git clone`, then `time bash .ci/run` with an empty HOME, 8 cores, the
 design as committed) took 24.2 minutes of wall time and 156.3 CPU minutes (155.6 user, 0.7 sys),
 within the 200 CPU minutes that CI may take. Its machine is faster than that of the earlier runs
-(331.4 CPU minutes and 52.4 minutes of wall time in the last of them): the model bench of the earlier design at typ takes
-159 s of CPU here, against about 370 s a run there, so the machine, not the design, halved the
-figure, and on a machine as slow as that one CI would take about 350 CPU minutes. By bench, from the
-wall time of each run folder (`tools/cpu_split.py build/signoff/dolir`; every ngspice run is one
-thread, so this is its CPU time, a little more on a loaded machine):
+(331.4 CPU minutes and 52.4 minutes of wall time in the last of them): the model bench of the earlier
+design at typ takes 159 s of CPU here, against about 370 s a run there, so the machine, not the
+design, halved the figure, and on a machine as slow as that one CI would take about 350 CPU minutes.
+By bench, from the wall time of each run folder (`tools/cpu_split.py build/signoff/dolir`; every
+ngspice run is one thread, so this is its CPU time, a little more on a loaded machine):
 
 | Bench | Runs | Minutes | Earlier run, slower machine |
 |---|---|---|---|
