@@ -12,6 +12,8 @@ from pathlib import Path
 from . import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import sim  # noqa: E402
 LEAF_CELLS = ("bias", "tgen", "phases", "mult", "integ", "core", "comp")
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)")
@@ -40,9 +42,6 @@ def setting(corner, folder, params):
         told = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in params if f"SIGNOFF_{name.upper()}" in os.environ}
         return Setting(os.environ["SIGNOFF_CORNER"], folder, header, netlist, params | told | {"vdd": os.environ["SIGNOFF_VDD"]},
                        dict(os.environ), float(os.environ["SIGNOFF_TEMP"]))
-
-    sys.path.insert(0, str(ROOT / "tools"))
-    import sim
 
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -79,7 +78,7 @@ def drawn_names(lines, netlist):
     """Inner nets of the drawn core as an extraction names them: flat, so xinteg.ga becomes xinteg_ga."""
     if "xinteg_" not in Path(netlist).read_text():
         return lines
-    return [re.sub(r"\.(xinteg|xmult)\.", r".\1_", line) for line in lines]
+    return sim.flat_names(lines)
 
 
 def failures(text):

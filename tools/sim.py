@@ -69,28 +69,36 @@ def body(deck):
 
     lines = [re.sub(r"""(?i)^(\.include\s+['"]?)([^'"\s]+)""", absolute, line) for line in lines]
     lines = [line for line in lines if line.strip().lower() != ".end"]
-    return drawn_core(lines) if os.environ.get(CORE_VARIABLE) else lines
+    netlist = drawn_netlist()
+    return drawn_core(lines, netlist) if netlist else lines
+
+
+def drawn_netlist():
+    """The netlist of the drawn core that DOLIR_CORE names, or None where it is not set."""
+    if not os.environ.get(CORE_VARIABLE):
+        return None
+    netlist = Path(os.environ[CORE_VARIABLE]).resolve()
+    if not netlist.is_file():
+        raise SystemExit(f"sim: {CORE_VARIABLE} names no file: {netlist}")
+    return netlist
+
+
+def flat_names(lines):
+    """Inner nets of the drawn core as an extraction names them: flat, so xinteg.ga becomes xinteg_ga."""
+    return [re.sub(r"\.(xinteg|xmult)\.", r".\1_", line) for line in lines]
 
 
 def drawn_or_schematic(cell):
     """A leaf cell's netlist: the drawn core's from DOLIR_CORE where it is set, else the schematic."""
-    if cell == "core" and os.environ.get(CORE_VARIABLE):
-        netlist = Path(os.environ[CORE_VARIABLE])
-        if not netlist.is_file():
-            raise SystemExit(f"sim: {CORE_VARIABLE} names no file: {netlist}")
-        return netlist.read_text()
-    return (ROOT / "cells" / f"{cell}.spice").read_text()
+    netlist = drawn_netlist() if cell == "core" else None
+    return (netlist or ROOT / "cells" / f"{cell}.spice").read_text()
 
 
-def drawn_core(lines):
-    """The drawn core from the netlist that DOLIR_CORE names in place of its schematic, inner nets renamed
-    as an extraction names them (xinteg.ga becomes xinteg_ga)."""
-    netlist = Path(os.environ[CORE_VARIABLE]).resolve()
-    if not netlist.is_file():
-        raise SystemExit(f"sim: {CORE_VARIABLE} names no file: {netlist}")
+def drawn_core(lines, netlist):
+    """The drawn core's netlist in place of its schematic, inner nets renamed as an extraction names them."""
     schematic = str((ROOT / "cells/core.spice").resolve())
     lines = [f".include {netlist}" if line.strip() == f".include {schematic}" else line for line in lines]
-    return [re.sub(r"\.(xinteg|xmult)\.", r".\1_", line) for line in lines]
+    return flat_names(lines)
 
 
 def main():
