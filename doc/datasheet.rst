@@ -213,10 +213,10 @@ slow_hot (ss, 1.08 V, 70 C, wcs passives) and fast_cold (ff, 1.32 V, 0 C, bcs pa
      - extracted
    * - CPU time of one 98-bit link run in CI, s
      -
-     - 730 to 738
-     - 734
-     - 706
-     - 731
+     - 752 to 769
+     - 781
+     - 738
+     - 783
      - extracted
    * - Multiplier bandwidth, RF port to output current, GHz (mult_ac)
      - >= 5
@@ -822,7 +822,7 @@ capacitors are compact.
 ``signoff/pending`` lists what is not met. The offset mean at typ (section 6) is -2.19 mV against
 at least -1. The logic bench's parameter files come from the schematic before the pair's gates were
 AC-coupled; written again from the present schematic they make two of its 39 cases fail
-(``model_params_earlier_schematic``). CI took 156.3 CPU minutes, within its budget of 200, on a
+(``model_params_earlier_schematic``). CI took 166.7 CPU minutes, within its budget of 200, on a
 faster machine than the earlier runs (README, run time).
 Signoff's own extraction gives the shorted switch dummies a false source area, which the project's
 netlist corrects (``tool_shorted_dummy_area``). The LOS bit-error rate is printed and gates nothing.

@@ -302,8 +302,8 @@ note 5.10) unless stated.
      - The own netlist, one transient an offset sample, a step schedule for the template bench, KLU,
        faults on short benches (design notes 5.10 to 5.16); the link's deck kept, as every cheaper form
        was less accurate (design note 5.11); the later resets delayed by one RC node instead of five
-       delay cells (design notes 3.10 and 5.23). The last clean clone took 156.3 CPU minutes and
-       24.2 minutes on 8 cores, on a machine about 2.2 times as fast as that of the earlier runs
+       delay cells (design notes 3.10 and 5.23). The last clean clone took 166.7 CPU minutes and
+       25.6 minutes on 8 cores, on a machine about 2.2 times as fast as that of the earlier runs
        (331.4 CPU minutes).
      - ``time bash .ci/run`` on a clean clone, CPU and wall time in the README.
    * - 24

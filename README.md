@@ -82,7 +82,7 @@ Further figures of the same run, which carry no limit:
 | delay step of the running channel, ps (model bench) | 15.2 | 28.6 | 25.6 | 10.9 |
 | eye at 10 mV, mV (link) | 9.60 | | | |
 | model AWGN loss with 3.4 and 6.8 mV of offset at the port, dB (model_ber) | 1.94, 4.11 | | | |
-| CPU time of one 98-bit link run in CI, s | 730 to 738 | 734 | 706 | 731 |
+| CPU time of one 98-bit link run in CI, s | 752 to 769 | 781 | 738 | 783 |
 
 The corners do not bound the noise. It is highest at 1.08 V and 70 C, where the multiplier's G is
 smallest (doc/datasheet.rst, section 4). The offset mean is that of the 30 samples at typ; the mean
@@ -94,25 +94,25 @@ their figures and reasons, in `signoff/pending`.
 ### Run time
 
 The last clean-clone run (`git clone`, then `time bash .ci/run` with an empty HOME, 8 cores, the
-design as committed) took 24.2 minutes of wall time and 156.3 CPU minutes (155.6 user, 0.7 sys),
+design as committed) took 25.6 minutes of wall time and 166.7 CPU minutes (166.0 user, 0.8 sys),
 within the 200 CPU minutes that CI may take. Its machine is faster than that of the earlier runs
 (331.4 CPU minutes and 52.4 minutes of wall time in the last of them): the model bench of the earlier
 design at typ takes 159 s of CPU here, against about 370 s a run there, so the machine, not the
-design, halved the figure, and on a machine as slow as that one CI would take about 350 CPU minutes.
+design, halved the figure, and on a machine as slow as that one CI would take about 370 CPU minutes.
 By bench, from the wall time of each run folder (`tools/cpu_split.py build/signoff/dolir`; every
 ngspice run is one thread, so this is its CPU time, a little more on a loaded machine):
 
 | Bench | Runs | Minutes | Earlier run, slower machine |
 |---|---|---|---|
-| link | 5 of 98 bits | 64.8 | 147.7 |
-| offset | 60 samples (40 before) | 30.4 | 46.9 |
-| bit_noise | 5 | 25.0 | 56.5 |
-| model | 4 | 10.4 | 24.8 |
-| faults | 3 (model at four corners, noise_4g, logic bench) | 11.2 | 22.1 |
-| template | 32 | 6.7 | 14.8 |
-| window_gain, model_ber, logic_flow, noise, mult_ac, az_step | | 9.5 | 22.5 |
-| all run folders | | 158.0 | 335.4 |
-| user + sys of the whole CI | | 156.3 | 331.4 |
+| link | 5 of 98 bits | 68.4 | 147.7 |
+| offset | 60 samples (40 before) | 31.5 | 46.9 |
+| bit_noise | 5 | 28.0 | 56.5 |
+| model | 4 | 12.4 | 24.8 |
+| faults | 3 (model at four corners, noise_4g, logic bench) | 11.3 | 22.1 |
+| template | 32 | 6.6 | 14.8 |
+| window_gain, model_ber, logic_flow, noise, mult_ac, az_step | | 10.2 | 22.5 |
+| all run folders | | 168.6 | 335.4 |
+| user + sys of the whole CI | | 166.7 | 331.4 |
 
 The levers that brought CI down from 377 CPU minutes on the earlier design and Magic's netlist were
 each measured on one bench at one corner (design notes 5.10 to 5.16); the comparator's later resets
