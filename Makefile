@@ -6,7 +6,7 @@ PYTHON ?= python3
 CORNER ?= typ
 RF_MV  ?= 10
 
-.PHONY: all setup rtl tables link test layout extracted signoff check clean model ber flow model-params
+.PHONY: all setup rtl tables link test layout extracted signoff check clean model ber flow model-params offset-slow-hot
 
 all: rtl
 
@@ -39,6 +39,11 @@ model-params: setup rtl model
 # model bit-error rates against Eb/N0 over AWGN and LOS channels, at typ
 ber: setup model
 	$(PYTHON) -m dolir.model_ber --dir build/ber --sweep build/ber/ber.csv
+
+# the offset bench at slow_hot over 100 fixed-seed samples on the extracted core, which draws the few dies far
+# out in the offset's spread (about 52 CPU minutes, outside CI); the sigma is printed on the row offset_sigma_slow_hot
+offset-slow-hot: setup extracted
+	signoff sim signoff/dolir.toml offset --corner slow_hot --samples 100 --out build/offset_slow_hot
 
 # acquisition search through the ORFS flow, with routed timing at slow and fast
 flow:

@@ -92,6 +92,39 @@ paths does not scale with one load. The offset on the extracted core then read 3
 seeds at typ. Runs: ``core_bit`` with a common-mode pulse, seeds 1 to 6; ``offset`` at typ with six
 samples on the extracted core, before and after.
 
+1.9 The template's spread and the triodes' set the offset's tail at slow_hot (not fixed)
+-----------------------------------------------------------------------------------------
+Symptom: ``offset_sigma_slow_hot`` read 3.39 mV over its first 10 samples on the extracted core, but
+4.31 mV over 30 and 5.46 mV over 100 (``make offset-slow-hot``, -17.2 to +16.6 mV); on the schematic the
+same bench read 4.35 mV over 100. Most dies lie within 5 mV and a few 10 to 17 mV out. Cause: the
+product of tgen's mismatch and the multiplier's triodes'. In a copy of the kit's model file each block's
+spread was scaled to 1e-6, which keeps every die's draws. On the six widest extracted samples (-17.2 to
++16.6 mV), tgen's spread off gave -11.6 to +5.9 mV and the triodes' off -14.1 to +5.3 mV, while the
+followers' and the bias's moved them by at most 5 mV; the comparator's off moved them by 1 to 9 mV, not
+always towards zero. On three schematic dies of the tail (+19.7, -17.2 and +12.8 mV), the gain from the
+port to the comparator's pins was 0.48 to 0.58 of a die with no mismatch, and 0.83 to 0.94 with tgen's
+spread off, so there the comparator's offset weighs twice. tgen's mismatch spreads the template: its
+peak-to-peak amplitude from 373 to 601 mV over 24 schematic dies (486 mV with no mismatch), the dip of
+its common mode at a slot's start from -20 to -42 mV over six of them (-29 mV), and the net area of tp -
+tn over the window from -24 to +141 mV ps (3 to 69 mV ps on the same dies with tgen's spread off). The
+triodes' conductance spread is mostly the kit's length spread, 2 nm on 130 nm a device whatever its
+width. Switching a block's mismatch off with mm_ok = 0 instead draws every later device anew, since
+agauss draws no number for a zero spread, so such runs compare different dies; runs made that way had
+also pointed at the bias. Tried and not kept: (1) the slot-1 pull-down load (xla0) 1.33 times wider, so
+that at slow_hot the common mode dips at a slot's start about as far as it rises at its end (-17 and +17
+mV against -29 and +7): 3.92 mV over 100 samples at slow_hot, but 3.76 mV at typ (2.46 as built), 3.64
+mV at slow_cold and 4.61 mV at fast_cold over 30, where the common mode now rose 22 and 35 mV; the skew
+between pull-down and push-up follows the corner, so no single load centres all four. (2) tgen's push-up
+reference (xrefn, xrlp) eight times wider, sigma Vt 5 mV instead of 14: 5.28 mV over 100 samples on the
+same draws, 2.54 mV at typ and 3.31 mV at fast_cold over 30. (3) A hold pair across the first slot level
+(a1, b1), on the schematic with the pair's own spread left out to keep the draws: the three widest dies
+read +17.2, -12.8 and +11.6 mV. A repair needs the template's spread or the triodes' cut at the root:
+drive nodes whose outputs integrate to zero over the window by construction and an amplitude set by a
+matched reference, or triodes whose length spread weighs less (longer channels, at the cost of the RF
+input's capacitance); the row stays open (``signoff/pending``). Runs: ``make offset-slow-hot`` and
+``signoff sim signoff/dolir.toml offset`` at each corner with 30 samples for each variant; the offset
+deck run by sample with each block's spread scaled, on the extracted core and the schematic at slow_hot.
+
 2. Multiplier and integrator
 ============================
 

@@ -260,8 +260,10 @@ note 5.10) unless stated.
      - The template's common-mode null is set at typ, while the offset it drives is worst at slow_hot.
      - serious
      - The null stays set at typ. The pair's gates are held at the nodes' common mode until the
-       window, so the kick that the null leaves gives no differential current (design note 2.12).
-     - ``offset_sigma_slow_cold``, ``offset_sigma_slow_hot`` and ``offset_sigma_fast_cold``, met.
+       window (design note 2.12). A null set at slow_hot moved the miss to fast_cold, so the slow_hot
+       tail, tgen's spread times the triodes', stays open (design note 1.9).
+     - ``offset_sigma_slow_cold`` and ``offset_sigma_fast_cold``, met; ``offset_sigma_slow_hot`` (30
+       samples) and ``make offset-slow-hot`` (100), not met, pending.
    * - 19
      - The comparator's inputs were reset 0.33 to 0.78 ns after the strobe, before a quiet bit had
        decided (0.67 to 1.95 ns).

@@ -160,6 +160,7 @@ Longer runs are make targets, outside CI, whose results the datasheet records:
 | `make ber` | the model's bit-error rate against Eb/N0 over AWGN (100,000 bits a point) and the LOS channel (200 realisations of 256 data bits a point), into build/ber/ber.csv, about 25 minutes |
 | `make model-params` | rewrites tests/cases/model_{typ,slow_hot,fast_cold}.params from the model bench and bit_noise on the schematic |
 | `make flow` | the stock ORFS flow on acq_search with its timing at the slow and fast corners |
+| `make offset-slow-hot` | the offset bench at slow_hot over 100 fixed-seed samples on the extracted core (own row offset_sigma_slow_hot, which CI runs on the first 30), into build/offset_slow_hot, about 52 CPU minutes |
 
 ## 4. Contents
 
