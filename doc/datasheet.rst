@@ -213,10 +213,10 @@ slow_hot (ss, 1.08 V, 70 C, wcs passives) and fast_cold (ff, 1.32 V, 0 C, bcs pa
      - extracted
    * - CPU time of one 98-bit link run in CI, s
      -
-     - 752 to 769
-     - 781
-     - 738
-     - 783
+     - 1359 to 1378
+     - 1369
+     - 1283
+     - 1359
      - extracted
    * - Multiplier bandwidth, RF port to output current, GHz (mult_ac)
      - >= 5
@@ -353,8 +353,8 @@ leaves out the offset of section 6, which shifts each curve by the offset over t
 
 The correlation offset is the signed RF amplitude at which the decision turns, found by a binary
 search of the channel at rx_code over fixed-seed mismatch samples, untrimmed, one transient a
-sample whose decisions come from bits 2 to 8 (offset bench, extracted core, the clean-clone CI run).
-The search resolves 0.625 mV.
+sample whose decisions come from bits 2 to 8 (offset bench, extracted core, the clean-clone CI run;
+the 100-sample figure from ``make offset-slow-hot`` on the same design). The search resolves 0.625 mV.
 
 .. list-table::
    :header-rows: 1
@@ -377,22 +377,30 @@ The search resolves 0.625 mV.
      - <= 4
      - 10
    * - Offset sigma at slow_hot, mV (own row)
-     - 3.39
+     - 4.31, not met
      - <= 4
-     - 10
+     - 30
+   * - Offset sigma at slow_hot, mV (``make offset-slow-hot``)
+     - 5.46, not met
+     - <= 4
+     - 100
    * - Offset sigma at fast_cold, mV (own row)
      - 2.81
      - <= 4
      - 10
    * - Offset mean at slow_cold, slow_hot and fast_cold, mV
-     - -1.50, -2.00, -1.88
+     - -1.50, -3.23, -1.88
      -
-     - 10 each
+     - 10, 30 and 10
 
-The sigma meets its limit at every corner. The integrator's cross-coupled pair has its gates coupled
-to the opposite node through 200 fF and held at the nodes' common mode until the window opens, so
-the rest difference that the auto-zero loops leave between the nodes does not turn the template's
-common-mode kick into offset (design note 2.12). The mean at typ does not meet its own row: -2.19 mV
+The sigma meets its limit at typ, slow_cold and fast_cold, and misses it at slow_hot: 4.31 mV over
+the 30 samples of CI and 5.46 mV over 100 (``make offset-slow-hot``, samples from -17.2 to +16.6 mV).
+Most dies lie within 5 mV; a few lie 10 to 17 mV out, where tgen's mismatch and that of the
+multiplier's triodes meet; on three such dies run on the schematic, the gain from the port to the
+comparator was about half that of a die with no mismatch (design note 1.9). The integrator's cross-coupled pair has its gates coupled to the
+opposite node through 200 fF and held at the nodes' common mode until the window opens, so the rest
+difference that the auto-zero loops leave between the nodes does not turn the template's common-mode
+kick into offset (design note 2.12). The mean at typ does not meet its own row: -2.19 mV
 against at least -1. With no mismatch the offset reads -0.94 mV, and about 0.6 mV of that is the
 routing's residual asymmetry (-0.31 mV with each mirrored coupling set to its pair's mean in a copy of
 the netlist). Seeds 31 to 60, run outside sign-off, give a mean of -1.15 mV with a sigma of 2.69 mV,
@@ -820,10 +828,12 @@ capacitors are compact.
 ==============
 
 ``signoff/pending`` lists what is not met. The offset mean at typ (section 6) is -2.19 mV against
-at least -1. The logic bench's parameter files come from the schematic before the pair's gates were
+at least -1. The offset sigma at slow_hot (section 6) is 4.31 mV over 30 samples and 5.46 mV over
+100 against at most 4. The logic bench's parameter files come from the schematic before the pair's gates were
 AC-coupled; written again from the present schematic they make two of its 39 cases fail
-(``model_params_earlier_schematic``). CI took 166.7 CPU minutes, within its budget of 200, on a
-faster machine than the earlier runs (README, run time).
+(``model_params_earlier_schematic``). CI took 276.6 CPU minutes, over its budget of 200: the same
+benches ran 1.4 to 1.8 times as long as in the run before, which took 166.7 (README, run time;
+``ci_cpu_budget``).
 Signoff's own extraction gives the shorted switch dummies a false source area, which the project's
 netlist corrects (``tool_shorted_dummy_area``). The LOS bit-error rate is printed and gates nothing.
 The two-step auto-zero has had its independent review (``doc/design_review.rst``, section 4).

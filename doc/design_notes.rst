@@ -398,7 +398,8 @@ with that of tgen and bias off, so the comparator and the template drive share t
 comparator with its input pair (40u by 1u) and latch NMOS (16u) twice as large read 6.41 mV against
 5.63 mV with the present comparator over the same 10 seeds on the schematic, because its larger input
 capacitance lowers the coupling divider, so it was not kept. At slow_cold the core's mismatch carried
-the larger share; note 2.12 gives its cause and the fix, after which this corner reads 3.39 mV. Runs:
+the larger share; note 2.12 gives its cause and the fix, after which this corner reads 3.39 mV over
+the same 10 samples, but 5.46 mV over 100 (note 1.9). Runs:
 ``offset`` at slow_hot with 10 samples, whole and with each share off; ``tools/sim.py
 benches/offset.sp --corner slow_hot --seed 1..10`` on both comparators.
 

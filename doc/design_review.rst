@@ -156,9 +156,9 @@ stated.
        coarse switch's injection is corrected by the fine loop, and the fine switch's is under 0.1 mV
        at the node. The common mode of the template, found while closing this row, is the larger term
        (design note 1.8).
-     - ``offset_sigma`` (30 samples, typ): 2.46 mV; own rows ``offset_sigma_slow_cold``,
-       ``offset_sigma_slow_hot`` and ``offset_sigma_fast_cold`` (10 samples each): 2.23, 3.39 and
-       2.81 mV, all met (design notes 3.6 and 2.12).
+     - ``offset_sigma`` (30 samples, typ): 2.46 mV; own rows ``offset_sigma_slow_cold`` and
+       ``offset_sigma_fast_cold`` (10 samples each): 2.23 and 2.81 mV, met (design notes 3.6 and
+       2.12); ``offset_sigma_slow_hot`` (30 samples): 4.31 mV, not met (row 18).
    * - 13
      - The cross-coupled pair regenerates at fast_cold, and nothing bounds it.
      - moderate
@@ -304,9 +304,10 @@ note 5.10) unless stated.
      - The own netlist, one transient an offset sample, a step schedule for the template bench, KLU,
        faults on short benches (design notes 5.10 to 5.16); the link's deck kept, as every cheaper form
        was less accurate (design note 5.11); the later resets delayed by one RC node instead of five
-       delay cells (design notes 3.10 and 5.23). The last clean clone took 166.7 CPU minutes and
-       25.6 minutes on 8 cores, on a machine about 2.2 times as fast as that of the earlier runs
-       (331.4 CPU minutes).
+       delay cells (design notes 3.10 and 5.23). The last clean clone took 276.6 CPU minutes and
+       42.0 minutes on 8 cores, over the budget (``ci_cpu_budget``): the same benches ran 1.4 to 1.8
+       times as long as in the run before (166.7 CPU minutes), and the slow_hot offset row runs 30
+       samples.
      - ``time bash .ci/run`` on a clean clone, CPU and wall time in the README.
    * - 24
      - The search cannot resolve the channel's polarity.

@@ -66,7 +66,9 @@ datasheet, doc/datasheet.rst, gives these figures with the rest of the channel's
 | per-bit snr on the 95% bound of sigma, 20 mV (bit_noise, own row) | at least 3.7 | 8.65 | 6.57 | 4.65 | 12.3 | extracted core | met |
 | window growth (window_gain, own row) | at most 2 | 0.747 | 0.774 | 0.416 | 0.997 | extracted core | met |
 | offset mean, mV (offset, 30 samples, own rows high and low) | -1 to +1 | -2.19 | | | | extracted core | not met (low) |
-| offset sigma at the other corners, mV (offset, 10 samples, own rows) | at most 4 | | 2.23 (mean -1.50) | 3.39 (mean -2.00) | 2.81 (mean -1.88) | extracted core | met |
+| offset sigma at slow_cold and fast_cold, mV (offset, 10 samples, own rows) | at most 4 | | 2.23 (mean -1.50) | | 2.81 (mean -1.88) | extracted core | met |
+| offset sigma at slow_hot, mV (offset, 30 samples, own row) | at most 4 | | | 4.31 (mean -3.23) | | extracted core | not met |
+| offset sigma at slow_hot over 100 samples, mV (`make offset-slow-hot`, design run) | at most 4 | | | 5.46 (mean -1.48) | | extracted core | not met |
 | search cases at the bank ends and kept code (acq_cases, own rows) | 0 | 0 | | | | logic in Icarus | met |
 | wrong states after reset (logic_reset, own row) | 0 | 0 | | | | logic in Icarus | met |
 
@@ -82,37 +84,42 @@ Further figures of the same run, which carry no limit:
 | delay step of the running channel, ps (model bench) | 15.2 | 28.6 | 25.6 | 10.9 |
 | eye at 10 mV, mV (link) | 9.60 | | | |
 | model AWGN loss with 3.4 and 6.8 mV of offset at the port, dB (model_ber) | 1.94, 4.11 | | | |
-| CPU time of one 98-bit link run in CI, s | 752 to 769 | 781 | 738 | 783 |
+| CPU time of one 98-bit link run in CI, s | 1359 to 1378 | 1369 | 1283 | 1359 |
 
 The corners do not bound the noise. It is highest at 1.08 V and 70 C, where the multiplier's G is
 smallest (doc/datasheet.rst, section 4). The offset mean is that of the 30 samples at typ; the mean
-at each other corner, over its 10 samples, is given beside its sigma. The mean at typ misses its own
+at each other corner, over its samples, is given beside its sigma. The mean at typ misses its own
 row at -2.19 mV: with no mismatch the offset reads -0.94 mV, and the spread of a 30-sample mean is
-0.45 mV (doc/datasheet.rst, section 6). The open rows and the parts not built yet are listed, with
-their figures and reasons, in `signoff/pending`.
+0.45 mV (doc/datasheet.rst, section 6). The sigma at slow_hot misses its own row: most dies lie
+within 5 mV, and a few lie 10 to 17 mV out, where tgen's mismatch and that of the multiplier's
+triodes meet (design note 1.9); the figure over 100 samples comes from `make offset-slow-hot` on the
+design as committed, outside CI for its 85 CPU minutes. The open rows and the parts not built yet are
+listed, with their figures and reasons, in `signoff/pending`.
 
 ### Run time
 
 The last clean-clone run (`git clone`, then `time bash .ci/run` with an empty HOME, 8 cores, the
-design as committed) took 25.6 minutes of wall time and 166.7 CPU minutes (166.0 user, 0.8 sys),
-within the 200 CPU minutes that CI may take. Its machine is faster than that of the earlier runs
-(331.4 CPU minutes and 52.4 minutes of wall time in the last of them): the model bench of the earlier
-design at typ takes 159 s of CPU here, against about 370 s a run there, so the machine, not the
-design, halved the figure, and on a machine as slow as that one CI would take about 370 CPU minutes.
-By bench, from the wall time of each run folder (`tools/cpu_split.py build/signoff/dolir`; every
-ngspice run is one thread, so this is its CPU time, a little more on a loaded machine):
+design as committed) took 42.0 minutes of wall time and 276.6 CPU minutes (274.4 user, 2.2 sys),
+over the 200 CPU minutes that CI may take (`ci_cpu_budget` in `signoff/pending`). The design is the
+one of the run before, which took 166.7 CPU minutes and 25.6 minutes of wall time; every bench now
+ran 1.4 to 1.8 times as long a run (a 98-bit link run 1283 to 1378 s against 738 to 783 s, an
+offset sample 47 to 53 s on average by corner against 31.5 s), and the offset row at slow_hot now
+runs 30 samples rather than 10. One offset sample at slow_hot run alone on the idle machine took 46 s
+of CPU. By
+bench, from the wall time of each run folder (`tools/cpu_split.py build/signoff/dolir`; every ngspice
+run is one thread, so this is its CPU time, a little more on a loaded machine):
 
-| Bench | Runs | Minutes | Earlier run, slower machine |
+| Bench | Runs | Minutes | Run before |
 |---|---|---|---|
-| link | 5 of 98 bits | 68.4 | 147.7 |
-| offset | 60 samples (40 before) | 31.5 | 46.9 |
-| bit_noise | 5 | 28.0 | 56.5 |
-| model | 4 | 12.4 | 24.8 |
-| faults | 3 (model at four corners, noise_4g, logic bench) | 11.3 | 22.1 |
-| template | 32 | 6.6 | 14.8 |
-| window_gain, model_ber, logic_flow, noise, mult_ac, az_step | | 10.2 | 22.5 |
-| all run folders | | 168.6 | 335.4 |
-| user + sys of the whole CI | | 166.7 | 331.4 |
+| link | 5 of 98 bits | 112.5 | 68.4 |
+| offset | 80 samples (60 before) | 66.8 | 31.5 |
+| bit_noise | 5 | 39.7 | 28.0 |
+| model | 4 | 18.3 | 12.4 |
+| faults | 3 (model at four corners, noise_4g, logic bench) | 17.2 | 11.3 |
+| template | 32 | 10.7 | 6.6 |
+| model_ber, logic_flow, window_gain, noise, mult_ac, az_step | | 15.3 | 10.2 |
+| all run folders | | 280.6 | 168.6 |
+| user + sys of the whole CI | | 276.6 | 166.7 |
 
 The levers that brought CI down from 377 CPU minutes on the earlier design and Magic's netlist were
 each measured on one bench at one corner (design notes 5.10 to 5.16); the comparator's later resets
@@ -160,7 +167,7 @@ Longer runs are make targets, outside CI, whose results the datasheet records:
 | `make ber` | the model's bit-error rate against Eb/N0 over AWGN (100,000 bits a point) and the LOS channel (200 realisations of 256 data bits a point), into build/ber/ber.csv, about 25 minutes |
 | `make model-params` | rewrites tests/cases/model_{typ,slow_hot,fast_cold}.params from the model bench and bit_noise on the schematic |
 | `make flow` | the stock ORFS flow on acq_search with its timing at the slow and fast corners |
-| `make offset-slow-hot` | the offset bench at slow_hot over 100 fixed-seed samples on the extracted core (own row offset_sigma_slow_hot, which CI runs on the first 30), into build/offset_slow_hot, about 52 CPU minutes |
+| `make offset-slow-hot` | the offset bench at slow_hot over 100 fixed-seed samples on the extracted core (own row offset_sigma_slow_hot, which CI runs on the first 30), into build/offset_slow_hot, about 85 CPU minutes |
 
 ## 4. Contents
 
