@@ -213,10 +213,10 @@ slow_hot (ss, 1.08 V, 70 C, wcs passives) and fast_cold (ff, 1.32 V, 0 C, bcs pa
      - extracted
    * - CPU time of one 98-bit link run in CI, s
      -
-     - 1359 to 1378
-     - 1369
-     - 1283
-     - 1359
+     - 1111 to 1147
+     - 1112
+     - 1014
+     - 1083
      - extracted
    * - Multiplier bandwidth, RF port to output current, GHz (mult_ac)
      - >= 5
@@ -831,8 +831,8 @@ capacitors are compact.
 at least -1. The offset sigma at slow_hot (section 6) is 4.31 mV over 30 samples and 5.46 mV over
 100 against at most 4. The logic bench's parameter files come from the schematic before the pair's gates were
 AC-coupled; written again from the present schematic they make two of its 39 cases fail
-(``model_params_earlier_schematic``). CI took 276.6 CPU minutes, over its budget of 200: the same
-benches ran 1.4 to 1.8 times as long as in the run before, which took 166.7 (README, run time;
+(``model_params_earlier_schematic``). CI took 225.6 CPU minutes, over its budget of 200: the same
+benches ran 1.1 to 1.5 times as long as in the run before, which took 166.7 (README, run time;
 ``ci_cpu_budget``).
 Signoff's own extraction gives the shorted switch dummies a false source area, which the project's
 netlist corrects (``tool_shorted_dummy_area``). The LOS bit-error rate is printed and gates nothing.

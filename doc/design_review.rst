@@ -304,8 +304,8 @@ note 5.10) unless stated.
      - The own netlist, one transient an offset sample, a step schedule for the template bench, KLU,
        faults on short benches (design notes 5.10 to 5.16); the link's deck kept, as every cheaper form
        was less accurate (design note 5.11); the later resets delayed by one RC node instead of five
-       delay cells (design notes 3.10 and 5.23). The last clean clone took 276.6 CPU minutes and
-       42.0 minutes on 8 cores, over the budget (``ci_cpu_budget``): the same benches ran 1.4 to 1.8
+       delay cells (design notes 3.10 and 5.23). The last clean clone took 225.6 CPU minutes and
+       34.0 minutes on 8 cores, over the budget (``ci_cpu_budget``): the same benches ran 1.1 to 1.5
        times as long as in the run before (166.7 CPU minutes), and the slow_hot offset row runs 30
        samples.
      - ``time bash .ci/run`` on a clean clone, CPU and wall time in the README.

@@ -84,7 +84,7 @@ Further figures of the same run, which carry no limit:
 | delay step of the running channel, ps (model bench) | 15.2 | 28.6 | 25.6 | 10.9 |
 | eye at 10 mV, mV (link) | 9.60 | | | |
 | model AWGN loss with 3.4 and 6.8 mV of offset at the port, dB (model_ber) | 1.94, 4.11 | | | |
-| CPU time of one 98-bit link run in CI, s | 1359 to 1378 | 1369 | 1283 | 1359 |
+| CPU time of one 98-bit link run in CI, s | 1111 to 1147 | 1112 | 1014 | 1083 |
 
 The corners do not bound the noise. It is highest at 1.08 V and 70 C, where the multiplier's G is
 smallest (doc/datasheet.rst, section 4). The offset mean is that of the 30 samples at typ; the mean
@@ -93,33 +93,33 @@ row at -2.19 mV: with no mismatch the offset reads -0.94 mV, and the spread of a
 0.45 mV (doc/datasheet.rst, section 6). The sigma at slow_hot misses its own row: most dies lie
 within 5 mV, and a few lie 10 to 17 mV out, where tgen's mismatch and that of the multiplier's
 triodes meet (design note 1.9); the figure over 100 samples comes from `make offset-slow-hot` on the
-design as committed, outside CI for its 85 CPU minutes. The open rows and the parts not built yet are
-listed, with their figures and reasons, in `signoff/pending`.
+design as committed, outside CI for its 70 to 85 CPU minutes. The open rows and the parts not built
+yet are listed, with their figures and reasons, in `signoff/pending`.
 
 ### Run time
 
 The last clean-clone run (`git clone`, then `time bash .ci/run` with an empty HOME, 8 cores, the
-design as committed) took 42.0 minutes of wall time and 276.6 CPU minutes (274.4 user, 2.2 sys),
+design as committed) took 34.0 minutes of wall time and 225.6 CPU minutes (223.9 user, 1.8 sys),
 over the 200 CPU minutes that CI may take (`ci_cpu_budget` in `signoff/pending`). The design is the
-one of the run before, which took 166.7 CPU minutes and 25.6 minutes of wall time; every bench now
-ran 1.4 to 1.8 times as long a run (a 98-bit link run 1283 to 1378 s against 738 to 783 s, an
-offset sample 47 to 53 s on average by corner against 31.5 s), and the offset row at slow_hot now
-runs 30 samples rather than 10. One offset sample at slow_hot run alone on the idle machine took 46 s
-of CPU. By
+one of the run before, which took 166.7 CPU minutes and 25.6 minutes of wall time; the same benches
+now ran 1.1 to 1.5 times as long a run (a 98-bit link run 1014 to 1147 s against 738 to 783 s, an
+offset sample 39 to 44 s on average by corner against 31.5 s), and the offset row at slow_hot now
+runs 30 samples rather than 10, about 14 of the minutes. A clean-clone run of the same design an hour
+earlier took 276.6 CPU minutes, so the machine's speed varies from run to run. By
 bench, from the wall time of each run folder (`tools/cpu_split.py build/signoff/dolir`; every ngspice
 run is one thread, so this is its CPU time, a little more on a loaded machine):
 
 | Bench | Runs | Minutes | Run before |
 |---|---|---|---|
-| link | 5 of 98 bits | 112.5 | 68.4 |
-| offset | 80 samples (60 before) | 66.8 | 31.5 |
-| bit_noise | 5 | 39.7 | 28.0 |
-| model | 4 | 18.3 | 12.4 |
-| faults | 3 (model at four corners, noise_4g, logic bench) | 17.2 | 11.3 |
-| template | 32 | 10.7 | 6.6 |
-| model_ber, logic_flow, window_gain, noise, mult_ac, az_step | | 15.3 | 10.2 |
-| all run folders | | 280.6 | 168.6 |
-| user + sys of the whole CI | | 276.6 | 166.7 |
+| link | 5 of 98 bits | 91.1 | 68.4 |
+| offset | 80 samples (60 before) | 55.0 | 31.5 |
+| bit_noise | 5 | 31.4 | 28.0 |
+| model | 4 | 14.3 | 12.4 |
+| faults | 3 (model at four corners, noise_4g, logic bench) | 14.0 | 11.3 |
+| template | 32 | 9.2 | 6.6 |
+| model_ber, logic_flow, window_gain, noise, mult_ac, az_step | | 13.2 | 10.2 |
+| all run folders | | 228.3 | 168.6 |
+| user + sys of the whole CI | | 225.6 | 166.7 |
 
 The levers that brought CI down from 377 CPU minutes on the earlier design and Magic's netlist were
 each measured on one bench at one corner (design notes 5.10 to 5.16); the comparator's later resets
@@ -167,7 +167,7 @@ Longer runs are make targets, outside CI, whose results the datasheet records:
 | `make ber` | the model's bit-error rate against Eb/N0 over AWGN (100,000 bits a point) and the LOS channel (200 realisations of 256 data bits a point), into build/ber/ber.csv, about 25 minutes |
 | `make model-params` | rewrites tests/cases/model_{typ,slow_hot,fast_cold}.params from the model bench and bit_noise on the schematic |
 | `make flow` | the stock ORFS flow on acq_search with its timing at the slow and fast corners |
-| `make offset-slow-hot` | the offset bench at slow_hot over 100 fixed-seed samples on the extracted core (own row offset_sigma_slow_hot, which CI runs on the first 30), into build/offset_slow_hot, about 85 CPU minutes |
+| `make offset-slow-hot` | the offset bench at slow_hot over 100 fixed-seed samples on the extracted core (own row offset_sigma_slow_hot, which CI runs on the first 30), into build/offset_slow_hot, 70 to 85 CPU minutes |
 
 ## 4. Contents
 
