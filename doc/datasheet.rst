@@ -397,11 +397,11 @@ The sigma meets its limit at typ, slow_cold and fast_cold, and misses it at slow
 the 30 samples of CI and 5.46 mV over 100 (``make offset-slow-hot``, samples from -17.2 to +16.6 mV).
 Most dies lie within 5 mV; a few lie 10 to 17 mV out, where tgen's mismatch and that of the
 multiplier's triodes meet; on three such dies run on the schematic, the gain from the port to the
-comparator was about half that of a die with no mismatch (design note 1.9). The integrator's cross-coupled pair has its gates coupled to the
-opposite node through 200 fF and held at the nodes' common mode until the window opens, so the rest
-difference that the auto-zero loops leave between the nodes does not turn the template's common-mode
-kick into offset (design note 2.12). The mean at typ does not meet its own row: -2.19 mV
-against at least -1. With no mismatch the offset reads -0.94 mV, and about 0.6 mV of that is the
+comparator was about half that of a die with no mismatch (design note 1.9). The integrator's
+cross-coupled pair has its gates coupled to the opposite node through 200 fF and held at the nodes'
+common mode until the window opens, so the rest difference that the auto-zero loops leave between the
+nodes does not turn the template's common-mode kick into offset (design note 2.12). The mean at typ
+does not meet its own row: -2.19 mV against at least -1. With no mismatch the offset reads -0.94 mV, and about 0.6 mV of that is the
 routing's residual asymmetry (-0.31 mV with each mirrored coupling set to its pair's mean in a copy of
 the netlist). Seeds 31 to 60, run outside sign-off, give a mean of -1.15 mV with a sigma of 2.69 mV,
 so the rest of the miss lies within the spread of a 30-sample mean, 0.45 mV. The row stays open
@@ -828,9 +828,9 @@ capacitors are compact.
 ==============
 
 ``signoff/pending`` lists what is not met. The offset mean at typ (section 6) is -2.19 mV against
-at least -1. The offset sigma at slow_hot (section 6) is 4.31 mV over 30 samples and 5.46 mV over
-100 against at most 4. The logic bench's parameter files come from the schematic before the pair's gates were
-AC-coupled; written again from the present schematic they make two of its 39 cases fail
+at least -1. The offset sigma at slow_hot (section 6) is 4.31 mV over 30 samples and 5.46 mV over 100
+against at most 4. The logic bench's parameter files come from the schematic before the pair's gates
+were AC-coupled; written again from the present schematic they make two of its 39 cases fail
 (``model_params_earlier_schematic``). CI took 225.6 CPU minutes, over its budget of 200: the same
 benches ran 1.1 to 1.5 times as long as in the run before, which took 166.7 (README, run time;
 ``ci_cpu_budget``).
