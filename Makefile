@@ -6,7 +6,7 @@ PYTHON ?= python3
 CORNER ?= typ
 RF_MV  ?= 10
 
-.PHONY: all setup rtl tables link test layout extracted signoff check clean model ber flow model-params offset-slow-hot
+.PHONY: all setup rtl tables link test layout wide-space extracted signoff check clean model ber flow model-params offset-slow-hot
 
 all: rtl
 
@@ -65,13 +65,18 @@ test: setup rtl model
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
+# the kit's wide-line space rules M1.f to M5.f on the drawn core, which the kit's KLayout deck in signoff's drc
+# does not report where both lines are wide (tools/wide_space.py; its cases in tests/test_wide_space.py)
+wide-space: layout
+	$(PYTHON) tools/wide_space.py build/layout/core.gds
+
 # the project's own netlist of the drawn core: Magic's extraction (core.toml, which signs off on it), each multi-finger
 # device merged into one instance
 extracted: layout
 	signoff extract signoff/core.toml core
 	$(PYTHON) tools/merge_fingers.py build/extracted/core.spice build/extracted/core_own.spice
 
-signoff: setup rtl model extracted
+signoff: setup rtl model wide-space extracted
 	bash tools/signoff_all.sh
 
 check: test signoff

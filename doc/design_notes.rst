@@ -339,6 +339,20 @@ fast_cold; km driven by the ideal source read 7.0% there, so km is not the cause
 edited copy of ``build/extracted/core_own.spice``; ``signoff sim signoff/dolir.toml model`` and
 ``offset`` at the four corners.
 
+2.14 Mirrored MIM plates closer than the wide-line space
+--------------------------------------------------------
+Symptom: one break of the kit's rule M5.f (at least 0.6 um beside a line wider than 10 um over a run
+of more than 10 um), at (0, 142.3): the Metal5 bottom plates of the MIMs of ka and kb, 12.7 um wide
+each, stood 0.5 um apart over 12.7 um. signoff's drc passed the layout. Cause: the MIMs stood at
++-6.6 um, set by their taps alone. The kit's KLayout deck takes the rule as a separation between the
+layer and its own wide part, and that reports a wide line beside a narrow one but nothing between two
+wide lines. Fix: the two MIMs stand at +-6.7 um, 0.7 um apart; their taps and the spines did not move.
+The coupling from ka to kb falls from 2.29 to 1.93 fF, that from ia to ib moves by 0.07 fF, and no
+other capacitance of the extraction by more than 0.03 fF. ``make wide-space`` (``tools/wide_space.py``) checks M1.f to M5.f on every
+sign-off run, with its known-answer layouts in ``tests/test_wide_space.py``. Runs:
+``tools/wide_space.py`` on the layouts before and after (one hit, then none), the kit's deck
+(``run_drc.py`` without density) and ``signoff run signoff/core.toml`` after, both clean.
+
 3. Comparator
 =============
 

@@ -137,12 +137,15 @@ SPINES = [
 # MIMs: centre x, below (-1) or above (tier 1, 2) the rows, then the top and bottom plate taps, each
 # a side (s, n) and a centre x. A tap meets the spine of its net through Metal4. The MIMs of ka and kb
 # take the tier next to the coarse memories, which keeps the spines of those two quiet nodes short.
+# Mirrored MIMs leave at least 0.6 um between their Metal5 bottom plates (each the MIM and 0.6 um,
+# MIM.c): a plate over 10 um wide beside another over a run of more than 10 um needs 0.6 um (M5.f),
+# so those of ka and kb (12.7 um plates) stand at +-6.7 um, 0.7 um apart.
 MIMS = [
     ("xccpl",  0.0, -1, ("n", -8.4), ("n",  0.0)),
     ("xcma",  -4.2,  1, ("n", -3.6), ("n", -6.2)),
     ("xcmb",   4.2,  1, ("n",  3.6), ("n",  6.2)),
-    ("xckb",  -6.6,  2, ("n", -2.4), ("n", -9.6)),
-    ("xcka",   6.6,  2, ("n",  2.4), ("n",  9.6)),
+    ("xckb",  -6.7,  2, ("n", -2.4), ("n", -9.6)),
+    ("xcka",   6.7,  2, ("n",  2.4), ("n",  9.6)),
     ("xcsa",  -6.0,  3, ("n", -2.4), ("n", -4.8)),
     ("xcsb",   6.0,  3, ("n",  2.4), ("n",  4.8)),
     ("xcfa",  -5.0,  4, ("n", -2.5), ("n", -7.0)),

@@ -8,7 +8,7 @@ python=${PYTHON:-python3}
 
 # Python packages the project imports
 missing=()
-for package in numpy pytest matplotlib; do
+for package in numpy pytest matplotlib klayout; do
     "$python" -c "import $package" 2>/dev/null || missing+=("$package")
 done
 if [ ${#missing[@]} -gt 0 ]; then

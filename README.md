@@ -152,13 +152,16 @@ install the Python packages that the project imports.
 | Command | What it does |
 |---|---|
 | `make link` | runs the whole channel at typ with a 10 mV input, on the schematic, and prints the sent and decided bits and the link figures (`CORNER=slow_hot RF_MV=20 make link` for another case) |
-| `make check` | runs the pytest cases, draws the core (`make layout`), then runs `signoff run` on every configuration in `signoff/` (core.toml, then dolir.toml), and prints `signoff/pending`; `.ci/run` calls it |
+| `make check` | runs the pytest cases, draws the core (`make layout`) and checks its wide-line spaces (`make wide-space`), then runs `signoff run` on every configuration in `signoff/` (core.toml, then dolir.toml), and prints `signoff/pending`; `.ci/run` calls it |
 
 The project needs `signoff`, the sign-off command installed on this machine. It runs every bench of
 `signoff/dolir.toml` at the corners of `signoff/dolir.limits.toml` and holds each figure to its limit.
 Its last line alone gives the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed is listed in `signoff/pending`, which holds every unmet row and every part
-of the specification that is not built yet.
+of the specification that is not built yet. signoff's drc runs the kit's KLayout deck, which does not
+report two lines wider than 10 um closer than 0.6 um (rules M1.f to M5.f); `make wide-space`
+(`tools/wide_space.py`) checks those rules on the drawn core in every `make check` and fails it on a
+hit (the row `tool_kit_deck_wide_space` of `signoff/pending`).
 
 Longer runs are make targets, outside CI, whose results the datasheet records:
 
@@ -180,7 +183,7 @@ Longer runs are make targets, outside CI, whose results the datasheet records:
 | `model/` | the real-number SystemVerilog model, one block a file, built by `make model` with Verilator |
 | `flow/` | the ORFS design files of acq_search, run by `tools/logic_flow.sh` (`make flow`) |
 | `layout/` | core.py, the KLayout script that draws the core from the kit's PCells (`make layout` writes build/layout/core.gds), and plot.py for its picture |
-| `tools/` | kit tables, design runs at a corner (sim.py), the crossings (crossings.py with crossings.toml), the one-bit plot, the logic's bench, reset test and flow, the model's parameter files, device areas and the datasheet's plots |
+| `tools/` | kit tables, design runs at a corner (sim.py), the crossings (crossings.py with crossings.toml), the one-bit plot, the logic's bench, reset test and flow, the model's parameter files, device areas, the wide-line space check of the drawn core (wide_space.py) and the datasheet's plots |
 | `tables/` | gm/ID and inverter-delay tables from kit sweeps, written by tools/kit_tables.py |
 | `tests/` | pytest cases; cases/ holds the inputs that the project writes, faults/ the planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
