@@ -41,7 +41,7 @@ ber: setup model
 	$(PYTHON) -m dolir.model_ber --dir build/ber --sweep build/ber/ber.csv
 
 # the offset bench at slow_hot over 100 fixed-seed samples on the extracted core, which draws the few dies far
-# out in the offset's spread (70 to 85 CPU minutes, outside CI); the sigma is printed on the row offset_sigma_slow_hot
+# out in the offset's spread (60 to 85 CPU minutes, outside CI); the sigma is printed on the row offset_sigma_slow_hot
 offset-slow-hot: setup extracted
 	signoff sim signoff/dolir.toml offset --corner slow_hot --samples 100 --out build/offset_slow_hot
 

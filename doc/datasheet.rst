@@ -185,17 +185,17 @@ slow_hot (ss, 1.08 V, 70 C, wcs passives) and fast_cold (ff, 1.32 V, 0 C, bcs pa
      - extracted
    * - Eye, smallest signed outp - outn at the strobe, 10 mV, mV (link)
      -
-     - 9.60
+     - 9.66
      -
      -
      -
      - extracted
    * - Eye, 20 mV, mV (link, own row)
      - >= 5
-     - 20.0
-     - 16.8
-     - 9.85
-     - 21.1
+     - 20.1
+     - 16.9
+     - 9.92
+     - 21.2
      - extracted
    * - Kept code against the code of the pulse, 10 mV (link)
      -
@@ -213,10 +213,10 @@ slow_hot (ss, 1.08 V, 70 C, wcs passives) and fast_cold (ff, 1.32 V, 0 C, bcs pa
      - extracted
    * - CPU time of one 98-bit link run in CI, s
      -
-     - 1111 to 1147
-     - 1112
-     - 1014
-     - 1083
+     - 1198 to 1248
+     - 1284
+     - 1187
+     - 1234
      - extracted
    * - Multiplier bandwidth, RF port to output current, GHz (mult_ac)
      - >= 5
@@ -248,10 +248,10 @@ slow_hot (ss, 1.08 V, 70 C, wcs passives) and fast_cold (ff, 1.32 V, 0 C, bcs pa
      - extracted
    * - Window growth, rst opening to strobe (window_gain)
      - <= 2
-     - 0.747
-     - 0.774
-     - 0.416
-     - 0.997
+     - 0.752
+     - 0.781
+     - 0.419
+     - 1.00
      - extracted
    * - Template spectral peak, GHz, codes 0 to 7 (template)
      - 3.1 to 10.6
@@ -269,10 +269,10 @@ slow_hot (ss, 1.08 V, 70 C, wcs passives) and fast_cold (ff, 1.32 V, 0 C, bcs pa
      - schematic
    * - Model against transistors, worst error of outp - outn, % (model)
      - <= 10
-     - 3.16
-     - 7.45
+     - 3.17
+     - 11.2, not met
      - 8.58
-     - 7.93
+     - 7.74
      - model, extracted
    * - Core bandwidth alone, GHz (core_ac, ``signoff/core.toml``)
      - >= 5
@@ -305,32 +305,32 @@ gives the clean-clone CI run on the extracted core.
      - slow_hot
      - fast_cold
    * - Noise sigma at the pins, 20 mV run, mV
-     - 1.72
+     - 1.73
      - 2.12
-     - 1.95
-     - 1.37
+     - 1.96
+     - 1.39
    * - Its upper 95% bound over 30 bits, mV
-     - 2.19
-     - 2.71
-     - 2.49
-     - 1.75
+     - 2.21
+     - 2.72
+     - 2.50
+     - 1.77
    * - Aligned signal at the pins, 20 mV, mV
-     - 19.0
-     - 17.8
-     - 11.6
-     - 21.4
+     - 19.1
+     - 17.9
+     - 11.7
+     - 21.5
    * - snr at 20 mV (own row, at least 3.7)
      - 11.1
-     - 8.40
-     - 5.94
-     - 15.6
+     - 8.43
+     - 5.96
+     - 15.5
    * - snr on the bound at 20 mV (own row, at least 3.7)
      - 8.65
-     - 6.57
-     - 4.65
-     - 12.3
+     - 6.59
+     - 4.66
+     - 12.2
    * - snr at 10 mV (own row, at least 3.7)
-     - 5.55
+     - 5.54
      -
      -
      -
@@ -365,47 +365,49 @@ the 100-sample figure from ``make offset-slow-hot`` on the same design). The sea
      - Limit
      - Samples
    * - Offset sigma at typ, mV
-     - 2.46
+     - 2.40
      - <= 4
      - 30
    * - Offset mean at typ, mV (own rows)
-     - -2.19
+     - -2.15
      - -1 to +1
      - 30, not met
    * - Offset sigma at slow_cold, mV (own row)
-     - 2.23
+     - 1.44
      - <= 4
      - 10
    * - Offset sigma at slow_hot, mV (own row)
-     - 4.31, not met
+     - 4.12, not met
      - <= 4
      - 30
    * - Offset sigma at slow_hot, mV (``make offset-slow-hot``)
-     - 5.46, not met
+     - 5.49, not met
      - <= 4
      - 100
    * - Offset sigma at fast_cold, mV (own row)
-     - 2.81
+     - 2.36
      - <= 4
      - 10
    * - Offset mean at slow_cold, slow_hot and fast_cold, mV
-     - -1.50, -3.23, -1.88
+     - -2.00, -3.52, -1.75
      -
      - 10, 30 and 10
 
-The sigma meets its limit at typ, slow_cold and fast_cold, and misses it at slow_hot: 4.31 mV over
-the 30 samples of CI and 5.46 mV over 100 (``make offset-slow-hot``, samples from -17.2 to +16.6 mV).
-Most dies lie within 5 mV; a few lie 10 to 17 mV out, where tgen's mismatch and that of the
-multiplier's triodes meet; on three such dies run on the schematic, the gain from the port to the
+The sigma meets its limit at typ, slow_cold and fast_cold, and misses it at slow_hot: 4.12 mV over
+the 30 samples of CI and 5.49 mV over 100 (``make offset-slow-hot``, samples from -15.3 to +18.4 mV).
+64 of the 100 dies lie within 5 mV and 7 lie more than 10 mV out, where tgen's mismatch and that of
+the multiplier's triodes meet; on three such dies run on the schematic, the gain from the port to the
 comparator was about half that of a die with no mismatch (design note 1.9). The integrator's
 cross-coupled pair has its gates coupled to the opposite node through 200 fF and held at the nodes'
 common mode until the window opens, so the rest difference that the auto-zero loops leave between the
 nodes does not turn the template's common-mode kick into offset (design note 2.12). The mean at typ
-does not meet its own row: -2.19 mV against at least -1. With no mismatch the offset reads -0.94 mV, and about 0.6 mV of that is the
-routing's residual asymmetry (-0.31 mV with each mirrored coupling set to its pair's mean in a copy of
-the netlist). Seeds 31 to 60, run outside sign-off, give a mean of -1.15 mV with a sigma of 2.69 mV,
-so the rest of the miss lies within the spread of a 30-sample mean, 0.45 mV. The row stays open
-(``signoff/pending``).
+does not meet its own row: -2.15 mV against at least -1, with a standard error of 0.44 mV. With no
+mismatch the offset reads -0.31 mV, the bench's smallest reading, so the mean comes with the mismatch.
+Thirty other fixed seeds, run outside sign-off (``tools/sim.py benches/offset.sp --seed`` 31 to 60),
+give a mean of -0.17 mV with a sigma of 2.62 mV; the two means differ by three times the standard
+error of their difference, which is not explained. The row stays open (``signoff/pending``). The
+samples are drawn in the order of the devices in the netlist, so a redrawn layout whose extraction
+lists its devices in another order draws other dies (design note 2.14).
 
 7. Template
 ===========
@@ -437,9 +439,9 @@ and its neighbour in the model bench (clean-clone CI run), are listed below.
      - 1
    * - Delay step, ps
      - 15.2
-     - 28.6
+     - 29.0
      - 25.6
-     - 10.9
+     - 10.8
    * - Template centre after the clock edge, ns
      - 1.378
      - 2.056
@@ -505,34 +507,39 @@ The parameters at each corner, extracted core (clean-clone CI run), are listed b
      - 19.8
    * - Delay, ps
      - 2.1
-     - 2.3
+     - 2.0
      - 2.2
      - 2.1
    * - Integration capacitance, fF
-     - 377
+     - 376
      - 447
-     - 370
-     - 359
+     - 369
+     - 358
    * - Growth, 1/ns
-     - -0.320
-     - -0.217
-     - -0.661
-     - -0.250
+     - -0.313
+     - -0.209
+     - -0.657
+     - -0.238
    * - Window, ns after the clock edge
      - 0.956 to 1.943
      - 1.426 to 2.921
      - 1.552 to 3.067
      - 0.619 to 1.307
    * - Offset at the pins, mV
-     - +0.825
-     - +0.726
-     - +0.522
-     - +1.147
+     - +0.831
+     - +0.732
+     - +0.525
+     - +1.155
 
 The same channel run then takes eight reference bits at rx_code (+/-10 and +/-20 mV, placed -1 to +1
 step from the centre) and three at the check code on rx_code's other side, on transistors, and the
-model runs the same pulses at the same codes. The worst error of outp - outn at the strobe is 3.16,
-7.45, 8.58 and 7.93 % at typ, slow_cold, slow_hot and fast_cold, against a limit of 10 %. At the slow
+model runs the same pulses at the same codes. The worst error of outp - outn at the strobe is 3.17,
+11.2, 8.58 and 7.74 % at typ, slow_cold, slow_hot and fast_cold, against a limit of 10 %, so the row
+is not met at slow_cold (``signoff/pending``). The bench's 20 ps time step scatters these figures by
+a few percent: the worst bit, -20 mV one step late, moves by about 7 % for a template placed 1 ps
+off. With a 10 ps step the figures read 11.0, 8.31 and 9.31 % at slow_cold, slow_hot and fast_cold,
+and the drawn core as it was before its ka and kb MIMs moved apart (design note 2.14) read 7.45 %
+at slow_cold with the 20 ps step, 11.0 % with 10 ps and 10.4 % with 5 ps. At the slow
 corners the largest errors fall on the bits placed one step late, where the correlation is smallest
 and the even part of the multiplier's charge, which the linear model leaves out, weighs most. At
 fast_cold the transistors give 6 to 8 % more than the model at every bit at rx_code; the cause of
@@ -541,7 +548,7 @@ that on the drawn core was not found (design note 2.13).
 The model_ber bench runs the model bench's block simulations at typ itself, through the sign-off's
 netlist, so its parameters are those of the extracted core, and takes the receiver's per-bit noise
 from bit_noise's own ``.noise`` run through the model's window response, with the comparator's input
-noise in RSS (1.56 mV rms a bit at the pins, an estimate, design note 5.21). White noise is added at
+noise in RSS (1.57 mV rms a bit at the pins, an estimate, design note 5.21). White noise is added at
 the RF port, and Eb is the received energy of one bit there. It also runs the AWGN points with an
 offset of 3.4 and 6.8 mV at the port added, 1.4 and 2.8 times the offset's sigma at typ. The
 clean-clone CI run (30,000 bits a point) gives the figures below.
@@ -554,10 +561,10 @@ clean-clone CI run (30,000 bits a point) gives the figures below.
      - Value
      - Limit
    * - Eb/N0 at a bit-error rate of 1e-3, AWGN, dB
-     - 7.55
+     - 7.53
      -
    * - AWGN loss against ideal antipodal signalling (6.79 dB), dB
-     - 0.76
+     - 0.74
      - <= 2 (stretch)
    * - The same with 3.4 mV of offset at the port, dB
      - 1.94
@@ -565,13 +572,13 @@ clean-clone CI run (30,000 bits a point) gives the figures below.
    * - The same with 6.8 mV of offset at the port, dB
      - 4.11
      -
-   * - Bit-error rate over 100 LOS realisations at 7.55 dB, 64 data bits each
-     - 0.290
+   * - Bit-error rate over 100 LOS realisations at 7.53 dB, 64 data bits each
+     - 0.292
      - printed (stretch)
 
 The loss comes from the receiver's own noise and from the template, whose shape differs from the
 received monocycle. A Gaussian estimate from the model's noiseless correlation, which holds because
-the model is linear in the port voltage, puts 1e-3 at 7.46 dB (a loss of 0.67 dB); the counted 7.55 dB
+the model is linear in the port voltage, puts 1e-3 at 7.46 dB (a loss of 0.67 dB); the counted 7.53 dB
 lies within the counting error of 30,000 bits, some 30 errors at 1e-3. The offsets of 3.4 and 6.8 mV
 at the port cost 1.2 and 3.4 dB more, so at 10 mV the offset, not the noise, sets how far the margin
 reaches (section 6). On a noiseless preamble the model's search kept code 6 with the pulse on code 5,
@@ -584,8 +591,8 @@ high at every Eb/N0. The curves of ``make ber`` on the design as committed (100,
 over AWGN, 200 realisations of 256 data bits a point over the LOS channel, run folder ``build/ber``)
 are drawn in ``doc/ber_model.png`` by ``tools/datasheet_plots.py``. That run takes its parameters from
 the model bench's block runs at typ on the schematic, outside signoff, so its noise is 2.86 mV a bit
-at the pins against 1.56 mV on the extracted core, with a larger signal as well; it reaches 1e-3 at
-about 8.0 dB (1.01e-3 at its point at 8 dB), against 7.55 dB counted in the CI's run.
+at the pins against 1.57 mV on the extracted core, with a larger signal as well; it reaches 1e-3 at
+about 8.0 dB (1.01e-3 at its point at 8 dB), against 7.53 dB counted in the CI's run.
 
 .. image:: ber_model.png
 
@@ -827,13 +834,17 @@ capacitors are compact.
 12. Open items
 ==============
 
-``signoff/pending`` lists what is not met. The offset mean at typ (section 6) is -2.19 mV against
-at least -1. The offset sigma at slow_hot (section 6) is 4.31 mV over 30 samples and 5.46 mV over 100
-against at most 4. The logic bench's parameter files come from the schematic before the pair's gates
-were AC-coupled; written again from the present schematic they make two of its 39 cases fail
-(``model_params_earlier_schematic``). CI took 225.6 CPU minutes, over its budget of 200: the same
-benches ran 1.1 to 1.5 times as long as in the run before, which took 166.7 (README, run time;
-``ci_cpu_budget``).
-Signoff's own extraction gives the shorted switch dummies a false source area, which the project's
-netlist corrects (``tool_shorted_dummy_area``). The LOS bit-error rate is printed and gates nothing.
+``signoff/pending`` lists what is not met. The offset mean at typ (section 6) is -2.15 mV against
+at least -1. The offset sigma at slow_hot (section 6) is 4.12 mV over 30 samples and 5.49 mV over 100
+against at most 4. The model's worst error at slow_cold (section 8) is 11.2 % against at most 10, so
+the planted fault that this row catches, ``bank_unit_doubled``, can't be judged either. The logic
+bench's parameter files come from the schematic before the pair's gates were AC-coupled; written
+again from the present schematic they make two of its 39 cases fail
+(``model_params_earlier_schematic``). CI took 267.3 CPU minutes, over its budget of 200: the same
+benches ran about 1.2 times as long as in the run before, which took 225.6 (README, run time;
+``ci_cpu_budget``). Signoff's own extraction gives the shorted switch dummies a false source area,
+which the project's netlist corrects (``tool_shorted_dummy_area``). Signoff's drc, the kit's KLayout
+deck, does not report two lines wider than 10 um closer than 0.6 um (rules M1.f to M5.f);
+``make wide-space`` checks them on the drawn core in CI and finds none (``tool_kit_deck_wide_space``,
+design note 2.14). The LOS bit-error rate is printed and gates nothing.
 The two-step auto-zero has had its independent review (``doc/design_review.rst``, section 4).

@@ -348,10 +348,22 @@ each, stood 0.5 um apart over 12.7 um. signoff's drc passed the layout. Cause: t
 layer and its own wide part, and that reports a wide line beside a narrow one but nothing between two
 wide lines. Fix: the two MIMs stand at +-6.7 um, 0.7 um apart; their taps and the spines did not move.
 The coupling from ka to kb falls from 2.29 to 1.93 fF, that from ia to ib moves by 0.07 fF, and no
-other capacitance of the extraction by more than 0.03 fF. ``make wide-space`` (``tools/wide_space.py``) checks M1.f to M5.f on every
-sign-off run, with its known-answer layouts in ``tests/test_wide_space.py``. Runs:
-``tools/wide_space.py`` on the layouts before and after (one hit, then none), the kit's deck
-(``run_drc.py`` without density) and ``signoff run signoff/core.toml`` after, both clean.
+other capacitance of the extraction by more than 0.03 fF. ``make wide-space`` (``tools/wide_space.py``)
+checks M1.f to M5.f on every sign-off run, with its known-answer layouts in
+``tests/test_wide_space.py``.
+
+Magic now lists the two MIMs earlier in the extraction, and ngspice draws mismatch in the order of the
+devices, so the offset bench's fixed seeds draw other values for part of the devices: at slow_cold,
+sample 9 moved from +3.44 to -0.31 mV and the other nine by at most two of the search's steps, and the
+same netlist with the two MIMs' lines put back in their old places reads +3.44 mV again. The
+fixed-seed rows moved with it: the offset sigma at typ from 2.46 to 2.40 mV (mean -2.19 to -2.15), at
+slow_cold from 2.23 to 1.44, at fast_cold from 2.81 to 2.36, and at slow_hot from 4.31 to 4.12 over
+30 samples and from 5.46 to 5.49 mV over 100. With no mismatch the offset reads -0.31 mV at typ
+before and after. Runs: ``tools/wide_space.py`` on the layouts before and after (one hit, then none),
+the kit's deck (``run_drc.py`` without density) and ``signoff run signoff/core.toml`` after, both
+clean; the offset bench's sample 9 at slow_cold from its run folder, with the netlist as extracted
+and with the two lines moved back; ``tools/sim.py benches/offset.sp`` at typ with no mismatch on both
+cores; the clean-clone CI.
 
 3. Comparator
 =============
@@ -780,3 +792,21 @@ without KLU, 225 s. Fix: the delay as one RC node (design note 3.10), 125 s for 
 next clean-clone CI a whole link run took 1557 to 1703 s and the whole CI 331.4 CPU minutes and
 52.4 minutes of wall time. Runs: the link deck of the CI cut to 10 bits, five variants, each on a
 core of its own; the two clean-clone CIs.
+
+5.24 The model bench's time step hid a miss at slow_cold
+--------------------------------------------------------
+Symptom: after the MIMs of ka and kb moved (design note 2.14), ``model_agreement`` read 11.2% at
+slow_cold against 7.45% before, and the planted fault ``bank_unit_doubled``, which that row catches,
+could no longer be judged. The worst bit is -20 mV one delay step late: -4.22 mV on transistors
+against -4.70 mV from the model, where the earlier core gave -4.19 and -4.50 mV. Cause: the bench's
+maximum time step of 20 ps. The model places each bit by the delay step and the template centre that
+the bench's own quiet bits give, and those moved by 0.4 ps (the step from 28.6 to 29.0 ps); one step
+late, a template placed 1 ps off moves a bit by about 7%. With a 10 ps step the earlier core read
+10.95% and the present one 11.01% at slow_cold, and the earlier core 10.37% with 5 ps, so the miss was
+there before the move and the 20 ps step hid it. At 10 ps the present core reads 8.31% at slow_hot
+and 9.31% at fast_cold, against 8.58 and 7.74% at 20 ps. Fix: none yet; the row and the fault are in
+``signoff/pending``, and why the model gives about 10% more than the transistors on that bit at
+slow_cold was not looked into. A 10 ps step costs about 1.4 times the bench's CPU time (311 against
+227 s at slow_cold). Runs: ``signoff sim signoff/dolir.toml model --corner slow_cold`` on the earlier
+and the present core, with ``MAX_STEP`` of ``dolir/model_bench.py`` at 20, 10 and 5 ps in copies of
+the tree, and at slow_hot and fast_cold with 10 ps; the clean-clone CI.

@@ -156,9 +156,9 @@ stated.
        coarse switch's injection is corrected by the fine loop, and the fine switch's is under 0.1 mV
        at the node. The common mode of the template, found while closing this row, is the larger term
        (design note 1.8).
-     - ``offset_sigma`` (30 samples, typ): 2.46 mV; own rows ``offset_sigma_slow_cold`` and
-       ``offset_sigma_fast_cold`` (10 samples each): 2.23 and 2.81 mV, met (design notes 3.6 and
-       2.12); ``offset_sigma_slow_hot`` (30 samples): 4.31 mV, not met (row 18).
+     - ``offset_sigma`` (30 samples, typ): 2.40 mV; own rows ``offset_sigma_slow_cold`` and
+       ``offset_sigma_fast_cold`` (10 samples each): 1.44 and 2.36 mV, met (design notes 3.6 and
+       2.12); ``offset_sigma_slow_hot`` (30 samples): 4.12 mV, not met (row 18).
    * - 13
      - The cross-coupled pair regenerates at fast_cold, and nothing bounds it.
      - moderate
@@ -235,7 +235,7 @@ note 5.10) unless stated.
      - The systematic offset removed (findings 16 and 19) and held by own rows on the offset mean; the
        offset trim is later work.
      - own rows ``offset_mean_high`` and ``offset_mean_low`` (30 samples at typ, within 1 mV);
-       ``offset_mean_low`` reads -2.19 mV, unmet (``signoff/pending``); ``offset_sigma`` and the
+       ``offset_mean_low`` reads -2.15 mV, unmet (``signoff/pending``); ``offset_sigma`` and the
        own sigma rows at the other corners.
    * - 16
      - The core's routing gives a systematic offset that no sigma row sees: azb coupled 0.833 fF to
@@ -243,8 +243,7 @@ note 5.10) unless stated.
      - serious
      - Every differential pair of nets routed as a mirror image about the core's axis, the vcmp spine
        doubled (design note 2.9). The largest a-to-b difference is 0.15 fF, under 1.2%; the
-       offset with no mismatch reads -0.94 mV at typ, -0.31 mV with each mirrored coupling set to
-       its pair's mean in a copy of the netlist.
+       offset with no mismatch reads -0.31 mV at typ, the offset bench's smallest reading.
      - own rows ``offset_mean_high`` and ``offset_mean_low``; ``signoff run signoff/core.toml``
        (DRC, LVS, ``core_bw``).
    * - 17
@@ -287,9 +286,11 @@ note 5.10) unless stated.
      - ``bank_unit_doubled``: code0's bank capacitor drawn at twice a unit. The model's straight bank
        then places the template at the check code 9 to 25 ps from where the channel puts it (design
        notes 5.17 and 5.18).
-     - the fault, caught by ``model_agreement`` at all four corners (59, 1005, 148 and 34% at typ,
-       slow_cold, slow_hot and fast_cold in the fault run of the last clean-clone CI, with the delay
-       fitted to the odd part of the multiplier's charge, design note 5.22).
+     - the fault, with the delay fitted to the odd part of the multiplier's charge (design note
+       5.22): its run in the last clean-clone CI read ``model_agreement`` at 63, 570, 198 and 35% at
+       typ, slow_cold, slow_hot and fast_cold, but signoff can't judge it while the row misses at
+       slow_cold without the fault (design note 5.24; ``dolir:faults:bank_unit_doubled`` in
+       ``signoff/pending``).
    * - 22
      - The bit-error benches ran on committed schematic parameters and left the offset out.
      - serious
@@ -304,10 +305,9 @@ note 5.10) unless stated.
      - The own netlist, one transient an offset sample, a step schedule for the template bench, KLU,
        faults on short benches (design notes 5.10 to 5.16); the link's deck kept, as every cheaper form
        was less accurate (design note 5.11); the later resets delayed by one RC node instead of five
-       delay cells (design notes 3.10 and 5.23). The last clean clone took 225.6 CPU minutes and
-       34.0 minutes on 8 cores, over the budget (``ci_cpu_budget``): the same benches ran 1.1 to 1.5
-       times as long as in the run before (166.7 CPU minutes), and the slow_hot offset row runs 30
-       samples.
+       delay cells (design notes 3.10 and 5.23). The last clean clone took 267.3 CPU minutes and
+       40.2 minutes on 8 cores, over the budget (``ci_cpu_budget``): the same benches ran about 1.2
+       times as long as in the run before (225.6 CPU minutes).
      - ``time bash .ci/run`` on a clean clone, CPU and wall time in the README.
    * - 24
      - The search cannot resolve the channel's polarity.
@@ -325,7 +325,8 @@ note 5.10) unless stated.
      - The CPU row could not be met even in principle by the plan's own ceilings.
      - serious
      - At most 200 CPU minutes as built and 230 with the later modes, a mode's transistor rows at one
-       corner in CI. Met as built on the machine of the last clean clone (finding 23).
+       corner in CI. Not met as built on the machine of the last clean clone (finding 23,
+       ``ci_cpu_budget``).
      - ``time bash .ci/run`` on a clean clone.
    * - 31
      - bit_noise read 1.47 to 2.18 mV with three seeds of its sources, so its snr rows had less margin

@@ -46,12 +46,12 @@ datasheet, doc/datasheet.rst, gives these figures with the rest of the channel's
 | supply power, mW (link, 10 mV) | at most 5 | 4.32 | | | | extracted core | met |
 | multiplier bandwidth, GHz (mult_ac) | at least 5 | 27.5 | 28.5 | 25.2 | 29.8 | extracted core | met |
 | input-referred noise at 4 GHz, nV/rtHz (noise, .noise) | at most 5 | 3.56 | 3.12 | 4.02 | 3.25 | extracted core | met |
-| correlation offset sigma, mV (offset, 30 samples) | at most 4 | 2.46 (mean -2.19) | | | | extracted core | met |
+| correlation offset sigma, mV (offset, 30 samples) | at most 4 | 2.40 (mean -2.15) | | | | extracted core | met |
 | auto-zero residue after 5 ns, % (az_step) | at most 1 | 0.72 | 0.67 | 0.68 | 0.64 | extracted core | met |
 | template spectral peak, GHz, codes 0 to 7 (template) | 3.1 to 10.6 | 5.71 to 5.72 | 4.01 | 3.98 | 7.63 to 7.64 | schematic tgen, extracted core as load | met |
-| model against transistors, worst error, % (model) | at most 10 | 3.16 | 7.45 | 8.58 | 7.93 | model and extracted core | met |
-| model AWGN loss at 1e-3, dB (model_ber, stretch) | at most 2 | 0.76 | | | | model, parameters from the extracted core | met |
-| model BER over the LOS channel, 100 realisations (model_ber, stretch) | printed | 0.290 | | | | model | printed |
+| model against transistors, worst error, % (model) | at most 10 | 3.17 | 11.2 | 8.58 | 7.74 | model and extracted core | not met (slow_cold) |
+| model AWGN loss at 1e-3, dB (model_ber, stretch) | at most 2 | 0.74 | | | | model, parameters from the extracted core | met |
+| model BER over the LOS channel, 100 realisations (model_ber, stretch) | printed | 0.292 | | | | model | printed |
 | failed cases of the logic bench (logic_tb) | 0 | 0 | | | | model in Verilator | met |
 | unknown outputs after reset (logic_reset) | 0 | 0 | | | | Icarus | met |
 | routing violations (logic_flow) | 0 | 0 | | | | stock ORFS flow | met |
@@ -59,16 +59,16 @@ datasheet, doc/datasheet.rst, gives these figures with the rest of the channel's
 | hold slack, slow and fast, 5% derate, ns (logic_flow) | at least 0 | 0.19 | | | | stock ORFS flow | met |
 | core bandwidth, GHz (core_ac, core alone) | at least 5 | 23.6 | 24.8 | 21.8 | 25.5 | extracted core, Magic's netlist | met |
 | kept code error, 20 mV (link, own row) | at most 1 | 1 | 0 | 0 | 1 | extracted core | met |
-| eye at the strobe, 20 mV, mV (link, own row) | at least 5 | 20.0 | 16.8 | 9.85 | 21.1 | extracted core | met |
-| per-bit snr, 10 mV (bit_noise, own row, .noise estimate) | at least 3.7 | 5.55 | | | | extracted core | met |
-| per-bit snr, 20 mV (bit_noise, own row, .noise estimate) | at least 3.7 | 11.1 | 8.40 | 5.94 | 15.6 | extracted core | met |
+| eye at the strobe, 20 mV, mV (link, own row) | at least 5 | 20.1 | 16.9 | 9.92 | 21.2 | extracted core | met |
+| per-bit snr, 10 mV (bit_noise, own row, .noise estimate) | at least 3.7 | 5.54 | | | | extracted core | met |
+| per-bit snr, 20 mV (bit_noise, own row, .noise estimate) | at least 3.7 | 11.1 | 8.43 | 5.96 | 15.5 | extracted core | met |
 | per-bit snr on the 95% bound of sigma, 10 mV (bit_noise, own row) | at least 3.7 | 4.34 | | | | extracted core | met |
-| per-bit snr on the 95% bound of sigma, 20 mV (bit_noise, own row) | at least 3.7 | 8.65 | 6.57 | 4.65 | 12.3 | extracted core | met |
-| window growth (window_gain, own row) | at most 2 | 0.747 | 0.774 | 0.416 | 0.997 | extracted core | met |
-| offset mean, mV (offset, 30 samples, own rows high and low) | -1 to +1 | -2.19 | | | | extracted core | not met (low) |
-| offset sigma at slow_cold and fast_cold, mV (offset, 10 samples, own rows) | at most 4 | | 2.23 (mean -1.50) | | 2.81 (mean -1.88) | extracted core | met |
-| offset sigma at slow_hot, mV (offset, 30 samples, own row) | at most 4 | | | 4.31 (mean -3.23) | | extracted core | not met |
-| offset sigma at slow_hot over 100 samples, mV (`make offset-slow-hot`, design run) | at most 4 | | | 5.46 (mean -1.48) | | extracted core | not met |
+| per-bit snr on the 95% bound of sigma, 20 mV (bit_noise, own row) | at least 3.7 | 8.65 | 6.59 | 4.66 | 12.2 | extracted core | met |
+| window growth (window_gain, own row) | at most 2 | 0.752 | 0.781 | 0.419 | 1.00 | extracted core | met |
+| offset mean, mV (offset, 30 samples, own rows high and low) | -1 to +1 | -2.15 | | | | extracted core | not met (low) |
+| offset sigma at slow_cold and fast_cold, mV (offset, 10 samples, own rows) | at most 4 | | 1.44 (mean -2.00) | | 2.36 (mean -1.75) | extracted core | met |
+| offset sigma at slow_hot, mV (offset, 30 samples, own row) | at most 4 | | | 4.12 (mean -3.52) | | extracted core | not met |
+| offset sigma at slow_hot over 100 samples, mV (`make offset-slow-hot`, design run) | at most 4 | | | 5.49 (mean -1.69) | | extracted core | not met |
 | search cases at the bank ends and kept code (acq_cases, own rows) | 0 | 0 | | | | logic in Icarus | met |
 | wrong states after reset (logic_reset, own row) | 0 | 0 | | | | logic in Icarus | met |
 
@@ -78,48 +78,52 @@ Further figures of the same run, which carry no limit:
 |---|---|---|---|---|
 | G at the template peak, mS (mult_ac) | 8.13 | 8.85 | 7.27 | 8.93 |
 | template generator power, uW (template, code 0 to 7) | 202 to 204 | 155 to 157 | 156 to 158 | 259 to 262 |
-| per-bit noise sigma at the comparator pins, mV (bit_noise, 20 mV) | 1.72 | 2.12 | 1.95 | 1.37 |
-| its upper 95% bound over 30 bits, mV (bit_noise) | 2.19 | 2.71 | 2.49 | 1.75 |
-| signal at the comparator pins, 20 mV aligned, mV (bit_noise) | 19.0 | 17.8 | 11.6 | 21.4 |
-| delay step of the running channel, ps (model bench) | 15.2 | 28.6 | 25.6 | 10.9 |
-| eye at 10 mV, mV (link) | 9.60 | | | |
+| per-bit noise sigma at the comparator pins, mV (bit_noise, 20 mV) | 1.73 | 2.12 | 1.96 | 1.39 |
+| its upper 95% bound over 30 bits, mV (bit_noise) | 2.21 | 2.72 | 2.50 | 1.77 |
+| signal at the comparator pins, 20 mV aligned, mV (bit_noise) | 19.1 | 17.9 | 11.7 | 21.5 |
+| delay step of the running channel, ps (model bench) | 15.2 | 29.0 | 25.6 | 10.8 |
+| eye at 10 mV, mV (link) | 9.66 | | | |
 | model AWGN loss with 3.4 and 6.8 mV of offset at the port, dB (model_ber) | 1.94, 4.11 | | | |
-| CPU time of one 98-bit link run in CI, s | 1111 to 1147 | 1112 | 1014 | 1083 |
+| CPU time of one 98-bit link run in CI, s | 1198 to 1248 | 1284 | 1187 | 1234 |
 
 The corners do not bound the noise. It is highest at 1.08 V and 70 C, where the multiplier's G is
 smallest (doc/datasheet.rst, section 4). The offset mean is that of the 30 samples at typ; the mean
 at each other corner, over its samples, is given beside its sigma. The mean at typ misses its own
-row at -2.19 mV: with no mismatch the offset reads -0.94 mV, and the spread of a 30-sample mean is
-0.45 mV (doc/datasheet.rst, section 6). The sigma at slow_hot misses its own row: most dies lie
-within 5 mV, and a few lie 10 to 17 mV out, where tgen's mismatch and that of the multiplier's
-triodes meet (design note 1.9); the figure over 100 samples comes from `make offset-slow-hot` on the
-design as committed, outside CI for its 70 to 85 CPU minutes. The open rows and the parts not built
+row at -2.15 mV: with no mismatch the offset reads -0.31 mV, the bench's smallest reading, and the
+standard error of a 30-sample mean is 0.44 mV (doc/datasheet.rst, section 6). The sigma at slow_hot
+misses its own row: most dies lie within 5 mV, and a few lie 10 to 18 mV out, where tgen's mismatch
+and that of the multiplier's triodes meet (design note 1.9); the figure over 100 samples comes from
+`make offset-slow-hot` on the design as committed, outside CI for its 60 to 85 CPU minutes. The
+model's worst error misses its limit at slow_cold, 11.2% on a bit one delay step late, where the
+bench's 20 ps time step scatters the figure by a few percent; with a 10 ps step it reads 11.0% there,
+and 11.0% too on the drawn core before its ka and kb MIMs moved apart, which read 7.45% with the 20
+ps step (doc/datasheet.rst, section 8). The planted fault that this row catches, bank_unit_doubled,
+can't be judged while the row fails. The open rows and the parts not built
 yet are listed, with their figures and reasons, in `signoff/pending`.
 
 ### Run time
 
 The last clean-clone run (`git clone`, then `time bash .ci/run` with an empty HOME, 8 cores, the
-design as committed) took 34.0 minutes of wall time and 225.6 CPU minutes (223.9 user, 1.8 sys),
-over the 200 CPU minutes that CI may take (`ci_cpu_budget` in `signoff/pending`). The design is the
-one of the run before, which took 166.7 CPU minutes and 25.6 minutes of wall time; the same benches
-now ran 1.1 to 1.5 times as long a run (a 98-bit link run 1014 to 1147 s against 738 to 783 s, an
-offset sample 39 to 44 s on average by corner against 31.5 s), and the offset row at slow_hot now
-runs 30 samples rather than 10, about 14 of the minutes. A clean-clone run of the same design an hour
-earlier took 276.6 CPU minutes, so the machine's speed varies from run to run. By
-bench, from the wall time of each run folder (`tools/cpu_split.py build/signoff/dolir`; every ngspice
-run is one thread, so this is its CPU time, a little more on a loaded machine):
+design as committed) took 40.2 minutes of wall time and 267.3 CPU minutes (265.3 user, 2.0 sys),
+over the 200 CPU minutes that CI may take (`ci_cpu_budget` in `signoff/pending`). The benches are
+those of the run before, which took 225.6 CPU minutes and 34.0 minutes of wall time; each ran about
+1.2 times as long a run (a 98-bit link run 1187 to 1284 s against 1014 to 1147 s), and two runs of
+one design an hour apart have taken 225.6 and 276.6 CPU minutes, so the machine's speed varies from
+run to run. By bench, from the wall time of each run folder (`tools/cpu_split.py
+build/signoff/dolir`; every ngspice run is one thread, so this is its CPU time, a little more on a
+loaded machine):
 
 | Bench | Runs | Minutes | Run before |
 |---|---|---|---|
-| link | 5 of 98 bits | 91.1 | 68.4 |
-| offset | 80 samples (60 before) | 55.0 | 31.5 |
-| bit_noise | 5 | 31.4 | 28.0 |
-| model | 4 | 14.3 | 12.4 |
-| faults | 3 (model at four corners, noise_4g, logic bench) | 14.0 | 11.3 |
-| template | 32 | 9.2 | 6.6 |
-| model_ber, logic_flow, window_gain, noise, mult_ac, az_step | | 13.2 | 10.2 |
-| all run folders | | 228.3 | 168.6 |
-| user + sys of the whole CI | | 225.6 | 166.7 |
+| link | 5 of 98 bits | 110.5 | 91.1 |
+| offset | 80 samples | 64.0 | 55.0 |
+| bit_noise | 5 | 37.7 | 31.4 |
+| model | 4 | 16.2 | 14.3 |
+| faults | 3 (model at four corners, noise_4g, logic bench) | 16.4 | 14.0 |
+| template | 32 | 10.7 | 9.2 |
+| model_ber, logic_flow, window_gain, noise, mult_ac, az_step | | 15.5 | 13.2 |
+| all run folders | | 271.0 | 228.3 |
+| user + sys of the whole CI | | 267.3 | 225.6 |
 
 The levers that brought CI down from 377 CPU minutes on the earlier design and Magic's netlist were
 each measured on one bench at one corner (design notes 5.10 to 5.16); the comparator's later resets
@@ -170,7 +174,7 @@ Longer runs are make targets, outside CI, whose results the datasheet records:
 | `make ber` | the model's bit-error rate against Eb/N0 over AWGN (100,000 bits a point) and the LOS channel (200 realisations of 256 data bits a point), into build/ber/ber.csv, about 25 minutes |
 | `make model-params` | rewrites tests/cases/model_{typ,slow_hot,fast_cold}.params from the model bench and bit_noise on the schematic |
 | `make flow` | the stock ORFS flow on acq_search with its timing at the slow and fast corners |
-| `make offset-slow-hot` | the offset bench at slow_hot over 100 fixed-seed samples on the extracted core (own row offset_sigma_slow_hot, which CI runs on the first 30), into build/offset_slow_hot, 70 to 85 CPU minutes |
+| `make offset-slow-hot` | the offset bench at slow_hot over 100 fixed-seed samples on the extracted core (own row offset_sigma_slow_hot, which CI runs on the first 30), into build/offset_slow_hot, 60 to 85 CPU minutes |
 
 ## 4. Contents
 
