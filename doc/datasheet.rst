@@ -213,10 +213,10 @@ slow_hot (ss, 1.08 V, 70 C, wcs passives) and fast_cold (ff, 1.32 V, 0 C, bcs pa
      - extracted
    * - CPU time of one 98-bit link run in CI, s
      -
-     - 1198 to 1248
-     - 1284
-     - 1187
-     - 1234
+     - 876 to 906
+     - 896
+     - 846
+     - 885
      - extracted
    * - Multiplier bandwidth, RF port to output current, GHz (mult_ac)
      - >= 5
@@ -840,9 +840,9 @@ against at most 4. The model's worst error at slow_cold (section 8) is 11.2 % ag
 the planted fault that this row catches, ``bank_unit_doubled``, can't be judged either. The logic
 bench's parameter files come from the schematic before the pair's gates were AC-coupled; written
 again from the present schematic they make two of its 39 cases fail
-(``model_params_earlier_schematic``). CI took 267.3 CPU minutes, over its budget of 200: the same
-benches ran about 1.2 times as long as in the run before, which took 225.6 (README, run time;
-``ci_cpu_budget``). Signoff's own extraction gives the shorted switch dummies a false source area,
+(``model_params_earlier_schematic``). The last clean-clone CI took 196.1 CPU minutes, within its
+budget of 200, and the one before it, of the same benches, 267.3, so CI does not fit the budget on
+every run (README, run time; ``ci_cpu_budget``). Signoff's own extraction gives the shorted switch dummies a false source area,
 which the project's netlist corrects (``tool_shorted_dummy_area``). Signoff's drc, the kit's KLayout
 deck, does not report two lines wider than 10 um closer than 0.6 um (rules M1.f to M5.f);
 ``make wide-space`` checks them on the drawn core in CI and finds none (``tool_kit_deck_wide_space``,

@@ -305,9 +305,9 @@ note 5.10) unless stated.
      - The own netlist, one transient an offset sample, a step schedule for the template bench, KLU,
        faults on short benches (design notes 5.10 to 5.16); the link's deck kept, as every cheaper form
        was less accurate (design note 5.11); the later resets delayed by one RC node instead of five
-       delay cells (design notes 3.10 and 5.23). The last clean clone took 267.3 CPU minutes and
-       40.2 minutes on 8 cores, over the budget (``ci_cpu_budget``): the same benches ran about 1.2
-       times as long as in the run before (225.6 CPU minutes).
+       delay cells (design notes 3.10 and 5.23). The last clean clone took 196.1 CPU minutes and
+       30.1 minutes on 8 cores, within the budget; the one before it, of the same benches, took
+       267.3 CPU minutes, so CI does not fit on every run (``ci_cpu_budget``).
      - ``time bash .ci/run`` on a clean clone, CPU and wall time in the README.
    * - 24
      - The search cannot resolve the channel's polarity.
@@ -325,8 +325,8 @@ note 5.10) unless stated.
      - The CPU row could not be met even in principle by the plan's own ceilings.
      - serious
      - At most 200 CPU minutes as built and 230 with the later modes, a mode's transistor rows at one
-       corner in CI. Not met as built on the machine of the last clean clone (finding 23,
-       ``ci_cpu_budget``).
+       corner in CI. Met as built on the last clean clone (196.1 CPU minutes), not on the one
+       before it (267.3), of the same benches (finding 23, ``ci_cpu_budget``).
      - ``time bash .ci/run`` on a clean clone.
    * - 31
      - bit_noise read 1.47 to 2.18 mV with three seeds of its sources, so its snr rows had less margin

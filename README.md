@@ -84,7 +84,7 @@ Further figures of the same run, which carry no limit:
 | delay step of the running channel, ps (model bench) | 15.2 | 29.0 | 25.6 | 10.8 |
 | eye at 10 mV, mV (link) | 9.66 | | | |
 | model AWGN loss with 3.4 and 6.8 mV of offset at the port, dB (model_ber) | 1.94, 4.11 | | | |
-| CPU time of one 98-bit link run in CI, s | 1198 to 1248 | 1284 | 1187 | 1234 |
+| CPU time of one 98-bit link run in CI, s | 876 to 906 | 896 | 846 | 885 |
 
 The corners do not bound the noise. It is highest at 1.08 V and 70 C, where the multiplier's G is
 smallest (doc/datasheet.rst, section 4). The offset mean is that of the 30 samples at typ; the mean
@@ -104,26 +104,26 @@ yet are listed, with their figures and reasons, in `signoff/pending`.
 ### Run time
 
 The last clean-clone run (`git clone`, then `time bash .ci/run` with an empty HOME, 8 cores, the
-design as committed) took 40.2 minutes of wall time and 267.3 CPU minutes (265.3 user, 2.0 sys),
-over the 200 CPU minutes that CI may take (`ci_cpu_budget` in `signoff/pending`). The benches are
-those of the run before, which took 225.6 CPU minutes and 34.0 minutes of wall time; each ran about
-1.2 times as long a run (a 98-bit link run 1187 to 1284 s against 1014 to 1147 s), and two runs of
-one design an hour apart have taken 225.6 and 276.6 CPU minutes, so the machine's speed varies from
-run to run. By bench, from the wall time of each run folder (`tools/cpu_split.py
-build/signoff/dolir`; every ngspice run is one thread, so this is its CPU time, a little more on a
-loaded machine):
+design as committed) took 30.1 minutes of wall time and 196.1 CPU minutes (194.6 user, 1.5 sys),
+within the 200 CPU minutes that CI may take. The clean-clone run before it, of the same benches and
+the same figures earlier that day, took 267.3 CPU minutes and 40.2 minutes of wall time: each bench
+ran about 1.35 times as long a run there (a 98-bit link run 1187 to 1284 s against 846 to 906 s).
+The machine's speed varies from run to run, so CI does not fit the budget on every run
+(`ci_cpu_budget` in `signoff/pending`). By bench, from the wall time of each run folder
+(`tools/cpu_split.py build/signoff/dolir`; every ngspice run is one thread, so this is its CPU time,
+a little more on a loaded machine):
 
 | Bench | Runs | Minutes | Run before |
 |---|---|---|---|
-| link | 5 of 98 bits | 110.5 | 91.1 |
-| offset | 80 samples | 64.0 | 55.0 |
-| bit_noise | 5 | 37.7 | 31.4 |
-| model | 4 | 16.2 | 14.3 |
-| faults | 3 (model at four corners, noise_4g, logic bench) | 16.4 | 14.0 |
-| template | 32 | 10.7 | 9.2 |
-| model_ber, logic_flow, window_gain, noise, mult_ac, az_step | | 15.5 | 13.2 |
-| all run folders | | 271.0 | 228.3 |
-| user + sys of the whole CI | | 267.3 | 225.6 |
+| link | 5 of 98 bits | 78.8 | 110.5 |
+| offset | 80 samples | 45.9 | 64.0 |
+| bit_noise | 5 | 27.6 | 37.7 |
+| model | 4 | 13.2 | 16.2 |
+| faults | 3 (model at four corners, noise_4g, logic bench) | 13.2 | 16.4 |
+| template | 32 | 7.9 | 10.7 |
+| model_ber, logic_flow, window_gain, noise, mult_ac, az_step | | 11.9 | 15.5 |
+| all run folders | | 198.4 | 271.0 |
+| user + sys of the whole CI | | 196.1 | 267.3 |
 
 The levers that brought CI down from 377 CPU minutes on the earlier design and Magic's netlist were
 each measured on one bench at one corner (design notes 5.10 to 5.16); the comparator's later resets
