@@ -269,10 +269,10 @@ slow_hot (ss, 1.08 V, 70 C, wcs passives) and fast_cold (ff, 1.32 V, 0 C, bcs pa
      - schematic
    * - Model against transistors, worst error of outp - outn, % (model)
      - <= 10
-     - 3.17
-     - 11.2, not met
-     - 8.58
-     - 7.74
+     - 2.23
+     - 5.59
+     - 3.11
+     - 2.11
      - model, extracted
    * - Core bandwidth alone, GHz (core_ac, ``signoff/core.toml``)
      - >= 5
@@ -439,14 +439,14 @@ and its neighbour in the model bench (clean-clone CI run), are listed below.
      - 1
    * - Delay step, ps
      - 15.2
-     - 29.0
+     - 28.9
      - 25.6
-     - 10.8
+     - 10.9
    * - Template centre after the clock edge, ns
      - 1.378
-     - 2.056
+     - 2.055
      - 2.187
-     - 0.914
+     - 0.913
 
 8. Real-number model
 ====================
@@ -474,10 +474,17 @@ comes from block runs at the corner, made by the model bench (``dolir/model_benc
        grid to the odd part, half the difference of the two signs (design note 5.22)
    * - template, C, growth, window, offset, residue
      - ``benches/model_channel.sp``: the channel at rx_code with the RF quiet and charge injected
-       at three times on the integration nodes; the template is that of the quiet bit, as the
-       swing of the integration nodes shapes it (design note 5.8)
+       on the integration nodes at the template centre, which sets C, and 0.1 ns either side, which
+       set the growth there; the template is that of the quiet bit, as the swing of the integration
+       nodes shapes it (design note 5.8)
    * - step, centre
      - ``benches/model_mult.sp``: quiet bits at rx_code and one neighbour
+
+Every run lets the channel settle from its operating point for five bits before the bits that it
+measures, and every measured bit carries the same source points 4 ps apart about the template, so
+that a quiet bit whose template the model takes steps there as a bit with a pulse does (design note
+5.24). C and the growth are those where the multiplier's charge arrives: over the whole window the
+response to charge is not one exponential of the time to the strobe.
 
 The parameters at each corner, extracted core (clean-clone CI run), are listed below.
 
@@ -506,44 +513,41 @@ The parameters at each corner, extracted core (clean-clone CI run), are listed b
      - 17.8
      - 19.8
    * - Delay, ps
-     - 2.1
-     - 2.0
-     - 2.2
-     - 2.1
+     - 1.4
+     - 1.1
+     - 1.4
+     - 1.3
    * - Integration capacitance, fF
-     - 376
-     - 447
-     - 369
-     - 358
-   * - Growth, 1/ns
-     - -0.313
-     - -0.209
-     - -0.657
-     - -0.238
+     - 414
+     - 481
+     - 451
+     - 389
+   * - Growth at the template centre, 1/ns
+     - -0.181
+     - -0.224
+     - -0.438
+     - +0.088
    * - Window, ns after the clock edge
-     - 0.956 to 1.943
-     - 1.426 to 2.921
+     - 0.956 to 1.942
+     - 1.426 to 2.920
      - 1.552 to 3.067
-     - 0.619 to 1.307
+     - 0.619 to 1.306
    * - Offset at the pins, mV
-     - +0.831
-     - +0.732
-     - +0.525
-     - +1.155
+     - +0.909
+     - +0.717
+     - +0.602
+     - +1.199
 
 The same channel run then takes eight reference bits at rx_code (+/-10 and +/-20 mV, placed -1 to +1
 step from the centre) and three at the check code on rx_code's other side, on transistors, and the
-model runs the same pulses at the same codes. The worst error of outp - outn at the strobe is 3.17,
-11.2, 8.58 and 7.74 % at typ, slow_cold, slow_hot and fast_cold, against a limit of 10 %, so the row
-is not met at slow_cold (``signoff/pending``). The bench's 20 ps time step scatters these figures by
-a few percent: the worst bit, -20 mV one step late, moves by about 7 % for a template placed 1 ps
-off. With a 10 ps step the figures read 11.0, 8.31 and 9.31 % at slow_cold, slow_hot and fast_cold,
-and the drawn core as it was before its ka and kb MIMs moved apart (design note 2.14) read 7.45 %
-at slow_cold with the 20 ps step, 11.0 % with 10 ps and 10.4 % with 5 ps. At the slow
-corners the largest errors fall on the bits placed one step late, where the correlation is smallest
-and the even part of the multiplier's charge, which the linear model leaves out, weighs most. At
-fast_cold the transistors give 6 to 8 % more than the model at every bit at rx_code; the cause of
-that on the drawn core was not found (design note 2.13).
+model runs the same pulses at the same codes. The worst error of outp - outn at the strobe is 2.23,
+5.59, 3.11 and 2.11 % at typ, slow_cold, slow_hot and fast_cold, against a limit of 10 %. The bench
+steps at up to 20 ps; at 10 ps it reads 4.99 and 2.92 % at slow_cold and fast_cold, and at 5 ps 4.93
+and 3.13 % (design runs), so the figure at 20 ps lies within 0.8 points of the settled one. The
+largest errors fall on the bits placed one step late, where the correlation is small and the
+multiplier's charge has an even part, the same for either sign of the pulse (0.13 fC against an odd
+part of 3.5 fC at slow_cold), which the linear model leaves out: it makes the transistors' -20 mV bit
+there smaller and their +10 mV bit larger than the model's.
 
 The model_ber bench runs the model bench's block simulations at typ itself, through the sign-off's
 netlist, so its parameters are those of the extracted core, and takes the receiver's per-bit noise
@@ -836,8 +840,7 @@ capacitors are compact.
 
 ``signoff/pending`` lists what is not met. The offset mean at typ (section 6) is -2.15 mV against
 at least -1. The offset sigma at slow_hot (section 6) is 4.12 mV over 30 samples and 5.49 mV over 100
-against at most 4. The model's worst error at slow_cold (section 8) is 11.2 % against at most 10, so
-the planted fault that this row catches, ``bank_unit_doubled``, can't be judged either. The logic
+against at most 4. The logic
 bench's parameter files come from the schematic before the pair's gates were AC-coupled; written
 again from the present schematic they make two of its 39 cases fail
 (``model_params_earlier_schematic``). The last clean-clone CI took 196.1 CPU minutes, within its

@@ -741,9 +741,8 @@ corner; ``model`` at typ.
 -------------------------------------------
 Symptom: one 20 mV bit read 17.498 mV as the first bit of a run and 17.323 mV later in it. Cause: the
 drain template grows by 4.5% from bit 1 to bit 6 (198.6 to 208.1 mV peak to peak at typ) as the channel
-settles from its operating point. Fix: the model bench's reference bits follow its charge bits, so they
-are taken later in the run. Its parameters still come from bits 1 to 5, because a template taken at
-bit 5 agreed worse (8.2% against 4.3% at typ), for a reason not found. Runs: settling runs at typ.
+settles from its operating point. Fix: every run of the model bench lets five bits pass before the
+bits that it measures (design note 5.24). Runs: settling runs at typ and at each corner.
 
 5.20 The model spent its time reading its input
 -----------------------------------------------
@@ -793,20 +792,26 @@ next clean-clone CI a whole link run took 1557 to 1703 s and the whole CI 331.4 
 52.4 minutes of wall time. Runs: the link deck of the CI cut to 10 bits, five variants, each on a
 core of its own; the two clean-clone CIs.
 
-5.24 The model bench's time step hid a miss at slow_cold
---------------------------------------------------------
-Symptom: after the MIMs of ka and kb moved (design note 2.14), ``model_agreement`` read 11.2% at
-slow_cold against 7.45% before, and the planted fault ``bank_unit_doubled``, which that row catches,
-could no longer be judged. The worst bit is -20 mV one delay step late: -4.22 mV on transistors
-against -4.70 mV from the model, where the earlier core gave -4.19 and -4.50 mV. Cause: the bench's
-maximum time step of 20 ps. The model places each bit by the delay step and the template centre that
-the bench's own quiet bits give, and those moved by 0.4 ps (the step from 28.6 to 29.0 ps); one step
-late, a template placed 1 ps off moves a bit by about 7%. With a 10 ps step the earlier core read
-10.95% and the present one 11.01% at slow_cold, and the earlier core 10.37% with 5 ps, so the miss was
-there before the move and the 20 ps step hid it. At 10 ps the present core reads 8.31% at slow_hot
-and 9.31% at fast_cold, against 8.58 and 7.74% at 20 ps. Fix: none yet; the row and the fault are in
-``signoff/pending``, and why the model gives about 10% more than the transistors on that bit at
-slow_cold was not looked into. A 10 ps step costs about 1.4 times the bench's CPU time (311 against
-227 s at slow_cold). Runs: ``signoff sim signoff/dolir.toml model --corner slow_cold`` on the earlier
-and the present core, with ``MAX_STEP`` of ``dolir/model_bench.py`` at 20, 10 and 5 ps in copies of
-the tree, and at slow_hot and fast_cold with 10 ps; the clean-clone CI.
+5.24 The model bench calibrated on unsettled bits, and its time step hid the miss
+------------------------------------------------------------------------------------
+Symptom: ``model_agreement`` read 11.2% at slow_cold against at most 10, and 10.4 to 11.2% with
+maximum steps of 20, 10, 5 and 2.5 ps: the model read 4 to 6% high at every reference bit and 11% on
+-20 mV one delay step late, and 6 to 8% low at fast_cold. Cause: the bench, not the circuit. Its
+charge bits were bits 2 to 4 and its template bit 1, while the channel settles from its operating
+point over about five bits (at slow_cold the response to charge at the centre read 7.4% above its
+settled value in bit 2, and the template grew by 3.6% up to bit 9). C and the growth came from a
+straight fit of the logarithm of that response at -0.25, 0 and +0.25 ns, where the response is not one
+exponential: settled, it lies 4% under that line at the centre at slow_cold. And the quiet bits whose
+templates the model takes stepped at the maximum step about the template, where bits with a pulse
+step at the pulse's points, so the model met each pulse with a template placed otherwise than the
+transistors did, by an amount that followed the step. Fix: every run lets five bits pass first; C is
+set by the charge at the centre and the growth by charges 0.1 ns either side; every measured bit
+carries the same 4 ps points about the template, found by a first run at a 50 ps step. Worst errors
+2.23, 5.59, 3.11 and 2.11% at typ, slow_cold, slow_hot and fast_cold with the 20 ps step; 4.99 and
+2.92% at slow_cold and fast_cold with 10 ps, 4.93 and 3.13% with 5 ps. What is left is largest one
+step late, where the multiplier's charge has an even part (0.13 of 3.5 fC at slow_cold) that the
+linear model leaves out. A second-order term fitted offline to nine placements, a gain times
+the low-passed pulse times the low-passed product of pulse and template, gave 63% of that part one
+step late and 0.06 fC where it is nil, and was not built. Runs: ``python3 -m dolir.model_bench`` with ``DOLIR_CORE`` and ``MAX_STEP`` at 20, 10 and 5 ps
+at slow_cold and fast_cold; charge at 19 times about the centre, and in nine bits of one run at each
+corner; ``signoff sim signoff/dolir.toml model`` at the four corners.

@@ -340,3 +340,9 @@ note 5.10) unless stated.
      - serious
      - The pair's gates AC-coupled and held at the nodes' common mode (design notes 2.12, 2.13).
      - own rows ``offset_sigma_slow_cold`` and ``offset_sigma_fast_cold``.
+   * - 33
+     - Model bench calibrated on unsettled bits; its step hid an 11.2% miss at slow_cold.
+     - serious
+     - Five settling bits, C and growth at the template centre, one grid in every measured bit
+       (note 5.24).
+     - ``model_agreement``; runs at 10 and 5 ps.

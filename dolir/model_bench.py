@@ -13,6 +13,12 @@ then takes received monocycles of +/-10 and +/-20 mV within one delay step of th
 and three more at the check code on rx_code's other side, where the model places the template by its
 straight bank. The model runs the same bits at the same codes. Prints corr_error_pct, the worst error
 of the model's outp - outn at the strobe.
+
+Each transient lets the channel settle from its operating point for SETTLE bits before the bits that
+it measures, and every measured bit carries the same grid of source points about the template, so
+that the quiet bits whose templates the model takes step as the bits with pulses do. At the 20 ps
+maximum step the worst error lies within 0.8 points of its value at 10 and 5 ps, between which it
+moves by 0.1 to 0.2 points (design runs at slow_cold and fast_cold).
 """
 import argparse
 import itertools
@@ -29,7 +35,7 @@ PERIOD = link.PERIOD
 CLOCK_DELAY = link.CLOCK_DELAY
 CLOCK_EDGE = link.CLOCK_EDGE
 CODES = link.CODES
-TABLE_STEP = 5e-12
+TABLE_STEP = 1e-12
 MAX_STEP = 20e-12
 
 # the model's template grid, and the grid on which a template's centre is found, s
@@ -44,10 +50,20 @@ MULT_SPAN = (0.3e-9, 2.8e-9)
 HELD = (-0.2, -0.15, -0.1, -0.05, 0.05, 0.1, 0.15, 0.2)
 POLE_HELD = 0.1
 
-# injected differential charge, its triangle's base, and its times about the template centre
+# bits that each run lets pass before the bits that it measures. From its operating point the channel
+# settles over about five bits: at slow_cold the template grows by 3.6 % and the response to charge falls
+# by 7 % from the second bit to the tenth, and both move by under 0.3 % after the sixth.
+SETTLE = 5
+
+# maximum step of the first placement run, which only finds where each template lies within a few ps
+ROUGH_STEP = 50e-12
+
+# injected differential charge, its triangle's base, and its times about the template centre. The
+# multiplier's charge arrives within about 0.1 ns of the centre, and the response to charge is not one
+# exponential over the window, so C and the growth are taken there (channel_run).
 CHARGE = 4e-15
 CHARGE_BASE = 40e-12
-CHARGE_TIMES = (-0.25e-9, 0.0, 0.25e-9)
+CHARGE_TIMES = (-0.1e-9, 0.0, 0.1e-9)
 
 # reference bits at rx_code, then at the check code: peak at the port (mV), placement in delay steps.
 # The check bits lie from one step early to the centre, about the correlation's peak (the received
@@ -59,6 +75,13 @@ CHECK = ((-20, 0.0), (10, -0.5), (-10, -1.0))
 # A code changes this long after the rising edge of the bit before, while the clock is high and the
 # bank node low, so a capacitor switched in or out carries no charge.
 CODE_CHANGE = 5e-9
+
+
+def grid_reach(step):
+    """Half the span about rx_code's template centre on which every measured bit carries the grid: the
+    reference bits reach two delay steps early (at the check code), and each pulse PULSE_SPAN about
+    its centre."""
+    return 2 * step + link.PULSE_SPAN
 
 
 def clock_rise(bit):
@@ -80,24 +103,33 @@ def bank_codes(rx_code):
 
 def template_run(setting, vdd, rx_code, others=()):
     """Template centre after the clock edge of rx_code, its neighbour and `others`, from one quiet bit
-    of the multiplier block at each code after a warm-up bit, and the delay step.
+    of the multiplier block at each code after SETTLE bits, and the delay step.
 
     The centre is where a received monocycle correlates best with the template at the drains of the
-    RF triodes. At the bench's maximum step of 20 ps tgen's template comes about 4 ps later than in the
-    template bench's run at 2 ps (1.3789 against 1.3749 ns at typ), so the bits are placed about the
-    template of the channel runs that they are compared in.
+    RF triodes. A short run at ROUGH_STEP first finds where each template lies; each code's bit then
+    carries the grid of write_sources about that place, as every measured bit of the bench does. The
+    bits are placed about the templates of these runs rather than the template bench's, which steps at
+    2 ps: tgen's template moves by a few ps with the time step (design note 5.17).
     """
     neighbour, _ = bank_codes(rx_code)
     codes = [rx_code, neighbour, *(code for code in others if code not in (rx_code, neighbour))]
-    write_sources(setting.folder, vdd, [rx_code, *codes])
-    spice.run(setting, "placement", [*spice.deck_body(ROOT / "benches/model_mult.sp"), *mult_control(1 + len(codes), "placement")],
-              minutes=10)
-    grid, rows = mult_bits(setting, vdd, "placement", 1 + len(codes))
-    centres = {code: correlation.centre(grid, template, link.PULSE_SIGMA, CENTRE_STEP) for code, (_, template) in zip(codes, rows[1:])}
-    step = (centres[neighbour] - centres[rx_code]) / (neighbour - rx_code)
-    if step <= 0:
-        raise MeasurementError(f"the delay step at code {rx_code} is {step * 1e12:.1f} ps, not positive")
-    return centres, step
+
+    def centres_and_step(table, warmup, max_step, grids=()):
+        write_sources(setting.folder, vdd, [rx_code] * warmup + codes, grids=grids)
+        spice.run(setting, table, [*spice.deck_body(ROOT / "benches/model_mult.sp"),
+                                   *mult_control(warmup + len(codes), table, max_step)], minutes=10)
+        grid, rows = mult_bits(setting, vdd, table, warmup + len(codes))
+        found = {code: correlation.centre(grid, template, link.PULSE_SIGMA, CENTRE_STEP) for code, (_, template) in zip(codes, rows[warmup:])}
+        step = (found[neighbour] - found[rx_code]) / (neighbour - rx_code)
+        if step <= 0:
+            raise MeasurementError(f"the delay step at code {rx_code} is {step * 1e12:.1f} ps, not positive")
+        return found, step
+
+    # first where each template lies, then each code's template on its grid about that place
+    rough, step = centres_and_step("rough", 1, ROUGH_STEP)
+    reach = grid_reach(step)
+    return centres_and_step("placement", SETTLE, None, [(SETTLE + index, rough[code] - reach, rough[code] + reach)
+                                                  for index, code in enumerate(codes)])
 
 
 # ----------------------------------------------------------------------------------------------------
@@ -149,8 +181,8 @@ def stop_time(bits_run):
     return CLOCK_DELAY + (bits_run - 1) * PERIOD + PERIOD / 4
 
 
-def mult_control(bits_run, table="mult"):
-    return [".control", "set num_threads=1", f"tran {TABLE_STEP:g} {stop_time(bits_run):g} 0 {MAX_STEP:g}",
+def mult_control(bits_run, table="mult", max_step=None):
+    return [".control", "set num_threads=1", f"tran {TABLE_STEP:g} {stop_time(bits_run):g} 0 {max_step or MAX_STEP:g}",
             "let current = i(vsb) - i(vsa)", "let drain = v(xcore.xmult.s1) - v(xcore.xmult.s2)",
             "linearize v(clk) current drain", "set wr_singlescale", f"wrdata {table}.txt v(clk) current drain", ".endc"]
 
@@ -216,14 +248,16 @@ def mult_run(setting, vdd, rx_code, centre, step, gain, pole):
     placements = (-1.0, 0.0, 1.0)
     signs = (1, -1)
     moments = [centre + shift * step for shift in placements]
-    pulses = [(2 + index, sign * MULT_PEAK, moment)
+    pulses = [(SETTLE + 1 + index, sign * MULT_PEAK, moment)
               for index, (sign, moment) in enumerate(itertools.product(signs, moments))]
-    count = 2 + len(pulses)
-    write_sources(setting.folder, vdd, [rx_code] * count, pulses=pulses)
+    count = SETTLE + 1 + len(pulses)
+    reach = grid_reach(step)
+    write_sources(setting.folder, vdd, [rx_code] * count, pulses=pulses,
+                  grids=[(bit, centre - reach, centre + reach) for bit in range(SETTLE, count)])
     spice.run(setting, "mult", [*spice.deck_body(ROOT / "benches/model_mult.sp"), *mult_control(count)], minutes=10)
     grid, rows = mult_bits(setting, vdd, "mult", count)
-    quiet_charge, template = rows[1]
-    signed = np.array([charge for charge, _ in rows[2:]]).reshape(len(signs), len(placements)) - quiet_charge
+    quiet_charge, template = rows[SETTLE]
+    signed = np.array([charge for charge, _ in rows[SETTLE + 1:]]).reshape(len(signs), len(placements)) - quiet_charge
     charges, even = (signed[0] - signed[1]) / 2, (signed[0] + signed[1]) / 2
     delay, modelled = fit_delay(grid, template, gain, pole, moments, MULT_PEAK, charges)
     return delay, charges, even, modelled
@@ -240,10 +274,17 @@ def channel_control(bits_run):
             "wrdata channel.txt v(clk) v(xchannel.rst) v(xchannel.stb) v(xchannel.outp)-v(xchannel.outn) drain", ".endc"]
 
 
-def write_sources(folder, vdd, codes, pulses=(), charges=()):
+def write_sources(folder, vdd, codes, pulses=(), charges=(), grids=()):
     """code_source.spice: the code of each bit; rf_source.spice: monocycles (bit, peak V at the port, time
-    after the clock edge); injection.spice: triangles of differential charge (bit, coulomb, time after
-    the clock edge) sunk from ia, fed to ib."""
+    after the clock edge), each on points PULSE_STEP apart about its centre and on those of its bit's
+    grid (bit, first and last time after the clock edge); injection.spice: triangles of differential
+    charge (bit, coulomb, time after the clock edge) sunk from ia, fed to ib.
+
+    ngspice steps to every point of a source. Every bit that a run measures carries the same grid about
+    the template, so a quiet bit whose template is taken meets the same time steps there as a bit with a
+    pulse: with only the maximum step in a quiet bit, tgen's template comes a few ps later (design note
+    5.17) than in a bit where the pulse's points set the steps, and the model would meet the pulse with
+    a template placed otherwise than the transistors do."""
     sources = ["* code_source.spice: generated by dolir/model_bench.py, the code of each bit"]
     for place in range(3):
         levels = [vdd * (1 - ((code >> place) & 1)) for code in codes]
@@ -255,13 +296,21 @@ def write_sources(folder, vdd, codes, pulses=(), charges=()):
         sources.append(f"vcode{place} code{place}_n 0 pwl(" + " ".join(f"{moment:.6e} {value:g}" for moment, value in points) + ")")
     (folder / "code_source.spice").write_text("\n".join(sources) + "\n")
 
-    points = [(0.0, 0.0)]
     span = np.arange(-link.PULSE_SPAN, link.PULSE_SPAN + link.PULSE_STEP / 2, link.PULSE_STEP)
-    for bit, peak, moment in pulses:
-        shape = correlation.gaussian_monocycle(span, 0.0, link.PULSE_SIGMA, 2 * peak)
-        points += [(clock_rise(bit) + moment + offset, value) for offset, value in zip(span, shape)]
+    moments = [[moment + span for bit_of, _, moment in pulses if bit_of == bit] for bit in range(len(codes))]
+    for bit, first, last in grids:
+        moments[bit].append(np.arange(first, last + link.PULSE_STEP / 2, link.PULSE_STEP))
+    points = [(0.0, 0.0)]
+    for bit, spans in enumerate(moments):
+        if not spans:
+            continue
+        times = np.unique(np.round(np.concatenate(spans), 16))
+        times = times[np.concatenate([[True], np.diff(times) > 0.05e-12])]
+        values = sum((correlation.gaussian_monocycle(times, moment, link.PULSE_SIGMA, 2 * peak)
+                      for bit_of, peak, moment in pulses if bit_of == bit), np.zeros(len(times)))
+        points += [(clock_rise(bit) + moment, value) for moment, value in zip(times, values)]
     rf = ["* rf_source.spice: generated by dolir/model_bench.py, received monocycles", "vrf rf_source 0 pwl("]
-    rf += [f"+ {moment:.6e} {value:.6e}" for moment, value in points] + ["+ )"]
+    rf += [f"+ {moment:.9e} {value:.6e}" for moment, value in points] + ["+ )"]
     (folder / "rf_source.spice").write_text("\n".join(rf) + "\n")
 
     half = CHARGE_BASE / 2
@@ -294,30 +343,36 @@ def strobe_values(setting, vdd, count):
     return rows
 
 
-def channel_run(setting, vdd, rx_code, centre, pulses=()):
-    """Capacitance and growth from charge at three times about the centre; window, offset and residue;
-    then outp - outn at the strobe of each received pulse (code, peak V at the port, time after the
-    clock edge), on transistors.
+def channel_run(setting, vdd, rx_code, centre, step, pulses=()):
+    """Capacitance and growth from charge about the template centre; window, offset and residue; then
+    outp - outn at the strobe of each received pulse (code, peak V at the port, time after the clock
+    edge), on transistors.
 
-    A warm-up bit, a quiet bit and the charge bits run at rx_code. The bit after the last charge is
-    quiet, for the residue, and the pulses follow.
+    SETTLE bits, a quiet bit and the charge bits run at rx_code. The bit after the last charge is
+    quiet, for the residue, and the pulses follow. C is set by the response to the charge at the
+    centre, and the growth by the charges 0.1 ns either side, where the multiplier's charge arrives:
+    over the whole window the response is not one exponential of the time to the strobe (at fast_cold
+    it rises over the first 0.2 ns after the window opens, and at slow_cold its logarithm bends).
     """
-    charges = [(2 + index, CHARGE, centre + moment) for index, moment in enumerate(CHARGE_TIMES)]
-    first = 3 + len(CHARGE_TIMES)
+    charges = [(SETTLE + 1 + index, CHARGE, centre + moment) for index, moment in enumerate(CHARGE_TIMES)]
+    first = SETTLE + 2 + len(CHARGE_TIMES)
     received = [(first + index, peak, moment) for index, (_, peak, moment) in enumerate(pulses)]
     codes = [rx_code] * first + [code for code, _, _ in pulses]
-    write_sources(setting.folder, vdd, codes, pulses=received, charges=charges)
+    reach = grid_reach(step)
+    write_sources(setting.folder, vdd, codes, pulses=received, charges=charges,
+                  grids=[(bit, centre - reach, centre + reach) for bit in range(SETTLE, len(codes))])
     spice.run(setting, "channel", [*spice.deck_body(ROOT / "benches/model_channel.sp"), *channel_control(len(codes))], minutes=25)
     rows = strobe_values(setting, vdd, len(codes))
-    clock, opening, strobe, quiet = rows[1]
+    clock, opening, strobe, quiet = rows[SETTLE]
     lags, gains = [], []
-    for (bit, charge, moment), (edge, _, strobe_edge, value) in zip(charges, rows[2:]):
+    for (bit, charge, moment), (edge, _, strobe_edge, value) in zip(charges, rows[SETTLE + 1:]):
         response = (value - quiet) / charge
         if response <= 0:
             raise MeasurementError(f"charge in bit {bit} moved outp - outn by {value - quiet:.3g} V, not up")
         lags.append(strobe_edge - (edge + moment))
         gains.append(np.log(response))
-    growth, intercept = np.polyfit(lags, gains, 1)
+    growth = (gains[0] - gains[-1]) / (lags[0] - lags[-1])
+    intercept = gains[len(gains) // 2] - growth * lags[len(lags) // 2]
     residue = (rows[first - 1][3] - quiet) / (rows[first - 2][3] - quiet)
 
     # The template as the channel shapes it, in the quiet bit: the swing of the integration nodes
@@ -345,7 +400,7 @@ def parameters(setting, rx_code, vdd, references=()):
     print(f"multiplier charge at -1, 0, +1 steps, odd part: transistors {np.round(charges * 1e15, 3)} fC, "
           f"fit {np.round(modelled * 1e15, 3)} fC, delay {delay * 1e12:.1f} ps; even part {np.round(even * 1e15, 3)} fC")
     pulses = [(code, peak, centre + (code - rx_code + shift) * step) for code, peak, shift in references]
-    grid, template, integration, values = channel_run(setting, vdd, rx_code, centre, pulses)
+    grid, template, integration, values = channel_run(setting, vdd, rx_code, centre, step, pulses)
     params = model.ModelParameters(
         sample_s=TEMPLATE_SAMPLE, g1_s_per_v=g1, g3_s_per_v3=g3, pole_hz=pole, delay_s=delay, comp_offset_v=0.0,
         noise_v=0.0, step_s=step, reference_code=rx_code, template_start_s=float(grid[0]), centre_s=centre,

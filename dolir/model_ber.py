@@ -342,7 +342,8 @@ def sweep(params, folder, budget, table):
 def window_noise(params, density):
     """rms at the comparator pins of white differential current of `density` (A/rtHz, one-sided) on the
     integration nodes, through the model's response to charge there, exp(growth (strobe - t)) / C over
-    the window."""
+    the window. C and the growth are those that the model bench takes at the template centre, so for
+    noise that arrives over the whole window this is an estimate."""
     length = params.strobe_s - params.window_open_s
     growth = params.growth_per_s
     energy = length if growth == 0 else math.expm1(2 * growth * length) / (2 * growth)

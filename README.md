@@ -49,7 +49,7 @@ datasheet, doc/datasheet.rst, gives these figures with the rest of the channel's
 | correlation offset sigma, mV (offset, 30 samples) | at most 4 | 2.40 (mean -2.15) | | | | extracted core | met |
 | auto-zero residue after 5 ns, % (az_step) | at most 1 | 0.72 | 0.67 | 0.68 | 0.64 | extracted core | met |
 | template spectral peak, GHz, codes 0 to 7 (template) | 3.1 to 10.6 | 5.71 to 5.72 | 4.01 | 3.98 | 7.63 to 7.64 | schematic tgen, extracted core as load | met |
-| model against transistors, worst error, % (model) | at most 10 | 3.17 | 11.2 | 8.58 | 7.74 | model and extracted core | not met (slow_cold) |
+| model against transistors, worst error, % (model) | at most 10 | 2.23 | 5.59 | 3.11 | 2.11 | model and extracted core | met |
 | model AWGN loss at 1e-3, dB (model_ber, stretch) | at most 2 | 0.74 | | | | model, parameters from the extracted core | met |
 | model BER over the LOS channel, 100 realisations (model_ber, stretch) | printed | 0.292 | | | | model | printed |
 | failed cases of the logic bench (logic_tb) | 0 | 0 | | | | model in Verilator | met |
@@ -81,7 +81,7 @@ Further figures of the same run, which carry no limit:
 | per-bit noise sigma at the comparator pins, mV (bit_noise, 20 mV) | 1.73 | 2.12 | 1.96 | 1.39 |
 | its upper 95% bound over 30 bits, mV (bit_noise) | 2.21 | 2.72 | 2.50 | 1.77 |
 | signal at the comparator pins, 20 mV aligned, mV (bit_noise) | 19.1 | 17.9 | 11.7 | 21.5 |
-| delay step of the running channel, ps (model bench) | 15.2 | 29.0 | 25.6 | 10.8 |
+| delay step of the running channel, ps (model bench) | 15.2 | 28.9 | 25.6 | 10.9 |
 | eye at 10 mV, mV (link) | 9.66 | | | |
 | model AWGN loss with 3.4 and 6.8 mV of offset at the port, dB (model_ber) | 1.94, 4.11 | | | |
 | CPU time of one 98-bit link run in CI, s | 876 to 906 | 896 | 846 | 885 |
@@ -94,12 +94,10 @@ standard error of a 30-sample mean is 0.44 mV (doc/datasheet.rst, section 6). Th
 misses its own row: most dies lie within 5 mV, and a few lie 10 to 18 mV out, where tgen's mismatch
 and that of the multiplier's triodes meet (design note 1.9); the figure over 100 samples comes from
 `make offset-slow-hot` on the design as committed, outside CI for its 60 to 85 CPU minutes. The
-model's worst error misses its limit at slow_cold, 11.2% on a bit one delay step late, where the
-bench's 20 ps time step scatters the figure by a few percent; with a 10 ps step it reads 11.0% there,
-and 11.0% too on the drawn core before its ka and kb MIMs moved apart, which read 7.45% with the 20
-ps step (doc/datasheet.rst, section 8). The planted fault that this row catches, bank_unit_doubled,
-can't be judged while the row fails. The open rows and the parts not built
-yet are listed, with their figures and reasons, in `signoff/pending`.
+model bench steps at up to 20 ps; its worst error lies within 0.8 points of the figure at 10 and 5 ps,
+which differ by 0.1 to 0.2 points (design runs at slow_cold and fast_cold, doc/datasheet.rst,
+section 8). The open rows and the parts not built yet are listed, with their figures and reasons, in
+`signoff/pending`.
 
 ### Run time
 
