@@ -213,10 +213,10 @@ slow_hot (ss, 1.08 V, 70 C, wcs passives) and fast_cold (ff, 1.32 V, 0 C, bcs pa
      - extracted
    * - CPU time of one 98-bit link run in CI, s
      -
-     - 876 to 906
-     - 896
-     - 846
-     - 885
+     - 966 to 993
+     - 944
+     - 948
+     - 983
      - extracted
    * - Multiplier bandwidth, RF port to output current, GHz (mult_ac)
      - >= 5
@@ -552,7 +552,7 @@ there smaller and their +10 mV bit larger than the model's.
 The model_ber bench runs the model bench's block simulations at typ itself, through the sign-off's
 netlist, so its parameters are those of the extracted core, and takes the receiver's per-bit noise
 from bit_noise's own ``.noise`` run through the model's window response, with the comparator's input
-noise in RSS (1.57 mV rms a bit at the pins, an estimate, design note 5.21). White noise is added at
+noise in RSS (1.51 mV rms a bit at the pins, an estimate, design note 5.21). White noise is added at
 the RF port, and Eb is the received energy of one bit there. It also runs the AWGN points with an
 offset of 3.4 and 6.8 mV at the port added, 1.4 and 2.8 times the offset's sigma at typ. The
 clean-clone CI run (30,000 bits a point) gives the figures below.
@@ -565,28 +565,29 @@ clean-clone CI run (30,000 bits a point) gives the figures below.
      - Value
      - Limit
    * - Eb/N0 at a bit-error rate of 1e-3, AWGN, dB
-     - 7.53
+     - 7.99
      -
    * - AWGN loss against ideal antipodal signalling (6.79 dB), dB
-     - 0.74
+     - 1.20
      - <= 2 (stretch)
    * - The same with 3.4 mV of offset at the port, dB
-     - 1.94
+     - 2.73
      -
    * - The same with 6.8 mV of offset at the port, dB
-     - 4.11
+     - 5.04
      -
-   * - Bit-error rate over 100 LOS realisations at 7.53 dB, 64 data bits each
-     - 0.292
+   * - Bit-error rate over 100 LOS realisations at 7.99 dB, 64 data bits each
+     - 0.307
      - printed (stretch)
 
 The loss comes from the receiver's own noise and from the template, whose shape differs from the
 received monocycle. A Gaussian estimate from the model's noiseless correlation, which holds because
-the model is linear in the port voltage, puts 1e-3 at 7.46 dB (a loss of 0.67 dB); the counted 7.53 dB
+the model is linear in the port voltage, puts 1e-3 at 7.81 dB (a loss of 1.02 dB); the counted 7.99 dB
 lies within the counting error of 30,000 bits, some 30 errors at 1e-3. The offsets of 3.4 and 6.8 mV
-at the port cost 1.2 and 3.4 dB more, so at 10 mV the offset, not the noise, sets how far the margin
-reaches (section 6). On a noiseless preamble the model's search kept code 6 with the pulse on code 5,
-one step off, and the AWGN points run with the receiver on that code.
+at the port cost 1.5 and 3.8 dB more, so at 10 mV the offset, not the noise, sets how far the margin
+reaches (section 6). On a noiseless preamble the model's search kept code 5, the pulse's code, whose
+noiseless correlation is 19.5 mV against 20.3 mV at code 6 (about 0.3 dB), and the AWGN points run
+with the receiver on code 5.
 
 Over the LOS channel the receiver captures only the paths that fall in its one template, and in
 about half of the realisations the first path arrives with its sign inverted, so the search keeps a code
@@ -594,9 +595,9 @@ about four steps early, where the template's other lobe correlates weakly. The r
 high at every Eb/N0. The curves of ``make ber`` on the design as committed (100,000 bits a point
 over AWGN, 200 realisations of 256 data bits a point over the LOS channel, run folder ``build/ber``)
 are drawn in ``doc/ber_model.png`` by ``tools/datasheet_plots.py``. That run takes its parameters from
-the model bench's block runs at typ on the schematic, outside signoff, so its noise is 2.86 mV a bit
-at the pins against 1.57 mV on the extracted core, with a larger signal as well; it reaches 1e-3 at
-about 8.0 dB (1.01e-3 at its point at 8 dB), against 7.53 dB counted in the CI's run.
+the model bench's block runs at typ on the schematic, outside signoff, so its noise is 2.69 mV a bit
+at the pins against 1.51 mV on the extracted core, with a larger signal as well; it reaches 1e-3 just
+under 8 dB (9.6e-4 at its point at 8 dB), against 7.99 dB counted in the CI's run.
 
 .. image:: ber_model.png
 
@@ -615,86 +616,86 @@ correlation, and the ideal column is Q(sqrt(2 Eb/N0)).
      - Ideal
    * - AWGN
      - 4
-     - 2303 of 100000
-     - 0.023
-     - 0.0227
+     - 2145 of 100000
+     - 0.0215
+     - 0.0216
      - 0.0125
    * - AWGN
      - 5
-     - 1299 of 100000
-     - 0.013
-     - 0.0127
+     - 1182 of 100000
+     - 0.0118
+     - 0.0119
      - 0.00595
    * - AWGN
      - 6
-     - 654 of 100000
-     - 0.00654
-     - 0.00626
+     - 582 of 100000
+     - 0.00582
+     - 0.00577
      - 0.00239
    * - AWGN
      - 7
-     - 281 of 100000
-     - 0.00281
-     - 0.00267
+     - 260 of 100000
+     - 0.0026
+     - 0.0024
      - 0.000773
    * - AWGN
      - 8
-     - 101 of 100000
-     - 0.00101
-     - 0.000954
+     - 96 of 100000
+     - 0.00096
+     - 0.000832
      - 0.000191
    * - AWGN
      - 9
-     - 30 of 100000
-     - 0.0003
-     - 0.000277
+     - 23 of 100000
+     - 0.00023
+     - 0.000232
      - 3.36e-05
    * - AWGN
      - 10
-     - 7 of 100000
-     - 7e-05
-     - 6.33e-05
+     - 5 of 100000
+     - 5e-05
+     - 5.01e-05
      - 3.87e-06
    * - LOS
      - 6
-     - 16494 of 51200
-     - 0.322
+     - 16992 of 51200
+     - 0.332
      -
      - 0.00239
    * - LOS
      - 9
-     - 12886 of 51200
-     - 0.252
+     - 13283 of 51200
+     - 0.259
      -
      - 3.36e-05
    * - LOS
      - 12
-     - 9946 of 51200
-     - 0.194
+     - 10057 of 51200
+     - 0.196
      -
      - 9.01e-09
    * - LOS
      - 15
-     - 7350 of 51200
-     - 0.144
+     - 7444 of 51200
+     - 0.145
      -
      - 9.12e-16
    * - LOS
      - 18
-     - 5294 of 51200
-     - 0.103
+     - 5573 of 51200
+     - 0.109
      -
      - 1.4e-29
    * - LOS
      - 21
-     - 3984 of 51200
-     - 0.0778
+     - 4368 of 51200
+     - 0.0853
      -
      - 5.3e-57
    * - LOS
      - 24
-     - 3382 of 51200
-     - 0.0661
+     - 3547 of 51200
+     - 0.0693
      -
      - 1.44e-111
 
@@ -843,9 +844,9 @@ at least -1. The offset sigma at slow_hot (section 6) is 4.12 mV over 30 samples
 against at most 4. The logic
 bench's parameter files come from the schematic before the pair's gates were AC-coupled; written
 again from the present schematic they make two of its 39 cases fail
-(``model_params_earlier_schematic``). The last clean-clone CI took 196.1 CPU minutes, within its
-budget of 200, and the one before it, of the same benches, 267.3, so CI does not fit the budget on
-every run (README, run time; ``ci_cpu_budget``). Signoff's own extraction gives the shorted switch dummies a false source area,
+(``model_params_earlier_schematic``). The last clean-clone CI took 254.6 CPU minutes against its
+budget of 200; its model bench and the planted fault that reruns that bench took 48.3 minutes of it
+(README, run time; ``ci_cpu_budget``). Signoff's own extraction gives the shorted switch dummies a false source area,
 which the project's netlist corrects (``tool_shorted_dummy_area``). Signoff's drc, the kit's KLayout
 deck, does not report two lines wider than 10 um closer than 0.6 um (rules M1.f to M5.f);
 ``make wide-space`` checks them on the drawn core in CI and finds none (``tool_kit_deck_wide_space``,

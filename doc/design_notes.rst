@@ -333,8 +333,9 @@ source read 5.0%; the rstb coupling removed alone, 11.2%; 40, 20 and 10 kohm res
 12 uS across the nodes. Tried and not kept: 20 kohm, which read 6.6% at slow_hot but 4.02 mV for
 ``offset_sigma_slow_hot``; a 24 fF MIM from each node to km, 10.9% at slow_hot and 9.0% at fast_cold.
 With the fix ``model_agreement`` reads 3.16, 7.45, 8.58 and 7.93% at typ, slow_cold, slow_hot and
-fast_cold. Not found: why the transistors still give 6 to 8% more than the model at every bit at
-fast_cold; km driven by the ideal source read 7.0% there, so km is not the cause at that corner. Runs:
+fast_cold. The transistors still gave 6 to 8% more than the model at every bit at fast_cold, with
+km driven by the ideal source too (7.0%); that came from the model bench's calibration of the
+integrator, not from the circuit (design note 5.24). Runs:
 ``python3 -m dolir.model_bench --corner slow_hot`` (and fast_cold) with ``DOLIR_CORE`` naming each
 edited copy of ``build/extracted/core_own.spice``; ``signoff sim signoff/dolir.toml model`` and
 ``offset`` at the four corners.

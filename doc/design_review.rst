@@ -287,10 +287,8 @@ note 5.10) unless stated.
        then places the template at the check code 9 to 25 ps from where the channel puts it (design
        notes 5.17 and 5.18).
      - the fault, with the delay fitted to the odd part of the multiplier's charge (design note
-       5.22): its run in the last clean-clone CI read ``model_agreement`` at 63, 570, 198 and 35% at
-       typ, slow_cold, slow_hot and fast_cold, but signoff can't judge it while the row misses at
-       slow_cold without the fault (design note 5.24; ``dolir:faults:bank_unit_doubled`` in
-       ``signoff/pending``).
+       5.22): its run in the last clean-clone CI read ``model_agreement`` at 56.3, 386, 224 and 39.8%
+       at typ, slow_cold, slow_hot and fast_cold, against 2.23, 5.59, 3.11 and 2.11% without it.
    * - 22
      - The bit-error benches ran on committed schematic parameters and left the offset out.
      - serious
@@ -305,9 +303,9 @@ note 5.10) unless stated.
      - The own netlist, one transient an offset sample, a step schedule for the template bench, KLU,
        faults on short benches (design notes 5.10 to 5.16); the link's deck kept, as every cheaper form
        was less accurate (design note 5.11); the later resets delayed by one RC node instead of five
-       delay cells (design notes 3.10 and 5.23). The last clean clone took 196.1 CPU minutes and
-       30.1 minutes on 8 cores, within the budget; the one before it, of the same benches, took
-       267.3 CPU minutes, so CI does not fit on every run (``ci_cpu_budget``).
+       delay cells (design notes 3.10 and 5.23). The last clean clone took 254.6 CPU minutes and
+       41.4 minutes on 8 cores, over the budget, 48.3 of them in the model bench and its planted
+       fault (design note 5.24; ``ci_cpu_budget``).
      - ``time bash .ci/run`` on a clean clone, CPU and wall time in the README.
    * - 24
      - The search cannot resolve the channel's polarity.
@@ -325,8 +323,8 @@ note 5.10) unless stated.
      - The CPU row could not be met even in principle by the plan's own ceilings.
      - serious
      - At most 200 CPU minutes as built and 230 with the later modes, a mode's transistor rows at one
-       corner in CI. Met as built on the last clean clone (196.1 CPU minutes), not on the one
-       before it (267.3), of the same benches (finding 23, ``ci_cpu_budget``).
+       corner in CI. Not met on the last clean clone (254.6 CPU minutes); an earlier one of the
+       benches before design note 5.24 took 196.1 (finding 23, ``ci_cpu_budget``).
      - ``time bash .ci/run`` on a clean clone.
    * - 31
      - bit_noise read 1.47 to 2.18 mV with three seeds of its sources, so its snr rows had less margin

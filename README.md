@@ -50,8 +50,8 @@ datasheet, doc/datasheet.rst, gives these figures with the rest of the channel's
 | auto-zero residue after 5 ns, % (az_step) | at most 1 | 0.72 | 0.67 | 0.68 | 0.64 | extracted core | met |
 | template spectral peak, GHz, codes 0 to 7 (template) | 3.1 to 10.6 | 5.71 to 5.72 | 4.01 | 3.98 | 7.63 to 7.64 | schematic tgen, extracted core as load | met |
 | model against transistors, worst error, % (model) | at most 10 | 2.23 | 5.59 | 3.11 | 2.11 | model and extracted core | met |
-| model AWGN loss at 1e-3, dB (model_ber, stretch) | at most 2 | 0.74 | | | | model, parameters from the extracted core | met |
-| model BER over the LOS channel, 100 realisations (model_ber, stretch) | printed | 0.292 | | | | model | printed |
+| model AWGN loss at 1e-3, dB (model_ber, stretch) | at most 2 | 1.20 | | | | model, parameters from the extracted core | met |
+| model BER over the LOS channel, 100 realisations (model_ber, stretch) | printed | 0.307 | | | | model | printed |
 | failed cases of the logic bench (logic_tb) | 0 | 0 | | | | model in Verilator | met |
 | unknown outputs after reset (logic_reset) | 0 | 0 | | | | Icarus | met |
 | routing violations (logic_flow) | 0 | 0 | | | | stock ORFS flow | met |
@@ -83,8 +83,8 @@ Further figures of the same run, which carry no limit:
 | signal at the comparator pins, 20 mV aligned, mV (bit_noise) | 19.1 | 17.9 | 11.7 | 21.5 |
 | delay step of the running channel, ps (model bench) | 15.2 | 28.9 | 25.6 | 10.9 |
 | eye at 10 mV, mV (link) | 9.66 | | | |
-| model AWGN loss with 3.4 and 6.8 mV of offset at the port, dB (model_ber) | 1.94, 4.11 | | | |
-| CPU time of one 98-bit link run in CI, s | 876 to 906 | 896 | 846 | 885 |
+| model AWGN loss with 3.4 and 6.8 mV of offset at the port, dB (model_ber) | 2.73, 5.04 | | | |
+| CPU time of one 98-bit link run in CI, s | 966 to 993 | 944 | 948 | 983 |
 
 The corners do not bound the noise. It is highest at 1.08 V and 70 C, where the multiplier's G is
 smallest (doc/datasheet.rst, section 4). The offset mean is that of the 30 samples at typ; the mean
@@ -102,26 +102,28 @@ section 8). The open rows and the parts not built yet are listed, with their fig
 ### Run time
 
 The last clean-clone run (`git clone`, then `time bash .ci/run` with an empty HOME, 8 cores, the
-design as committed) took 30.1 minutes of wall time and 196.1 CPU minutes (194.6 user, 1.5 sys),
-within the 200 CPU minutes that CI may take. The clean-clone run before it, of the same benches and
-the same figures earlier that day, took 267.3 CPU minutes and 40.2 minutes of wall time: each bench
-ran about 1.35 times as long a run there (a 98-bit link run 1187 to 1284 s against 846 to 906 s).
-The machine's speed varies from run to run, so CI does not fit the budget on every run
-(`ci_cpu_budget` in `signoff/pending`). By bench, from the wall time of each run folder
+design as committed) took 41.4 minutes of wall time and 254.6 CPU minutes (252.7 user, 1.9 sys),
+over the 200 CPU minutes that CI may take (`ci_cpu_budget` in `signoff/pending`). The model bench,
+which lets the channel settle for five bits in each of its runs and steps every measured bit on the
+same source points (design note 5.24), and the planted fault that reruns it at four corners took
+48.3 minutes, against about 25 in the earlier run of the bench. The machine's speed varies from run
+to run: a 98-bit link run took 944 to 993 s here, 846 to 906 s in the fastest earlier clean-clone
+run and 1187 to 1284 s in the slowest; a design run (`make ber`, at low priority) ran beside this
+one for its first 18 minutes. By bench, from the wall time of each run folder
 (`tools/cpu_split.py build/signoff/dolir`; every ngspice run is one thread, so this is its CPU time,
-a little more on a loaded machine):
+a little more on a loaded machine), against the fastest earlier run (196.1 CPU minutes):
 
-| Bench | Runs | Minutes | Run before |
+| Bench | Runs | Minutes | Earlier run |
 |---|---|---|---|
-| link | 5 of 98 bits | 78.8 | 110.5 |
-| offset | 80 samples | 45.9 | 64.0 |
-| bit_noise | 5 | 27.6 | 37.7 |
-| model | 4 | 13.2 | 16.2 |
-| faults | 3 (model at four corners, noise_4g, logic bench) | 13.2 | 16.4 |
-| template | 32 | 7.9 | 10.7 |
-| model_ber, logic_flow, window_gain, noise, mult_ac, az_step | | 11.9 | 15.5 |
-| all run folders | | 198.4 | 271.0 |
-| user + sys of the whole CI | | 196.1 | 267.3 |
+| link | 5 of 98 bits | 88.1 | 78.8 |
+| offset | 80 samples | 58.0 | 45.9 |
+| bit_noise | 5 | 38.4 | 27.6 |
+| model | 4 | 26.6 | 13.2 |
+| faults | 3 (model at four corners, noise_4g, logic bench) | 23.1 | 13.2 |
+| template | 32 | 8.2 | 7.9 |
+| model_ber, logic_flow, window_gain, noise, mult_ac, az_step | | 16.9 | 11.9 |
+| all run folders | | 259.5 | 198.4 |
+| user + sys of the whole CI | | 254.6 | 196.1 |
 
 The levers that brought CI down from 377 CPU minutes on the earlier design and Magic's netlist were
 each measured on one bench at one corner (design notes 5.10 to 5.16); the comparator's later resets
