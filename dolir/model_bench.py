@@ -324,9 +324,10 @@ def write_sources(folder, vdd, codes, pulses=(), charges=(), grids=()):
     (folder / "injection.spice").write_text("\n".join(injection) + "\n")
 
 
-def strobe_values(setting, vdd, count):
-    """outp - outn at the rising strobe of bits 0..count-1, with each bit's clock, rst and stb times."""
-    time, clock, reset, strobe, difference, _ = read_table(setting.folder / "channel.txt", 6)
+def strobe_values(table, vdd, count):
+    """outp - outn at the rising strobe of bits 0..count-1, with each bit's clock, rst and stb times, from
+    the columns of channel.txt."""
+    time, clock, reset, strobe, difference, _ = table
     half = vdd / 2
     clocks = bits.crossings(time, clock, half, rising=True)
     strobes = bits.crossings(time, strobe, half, rising=True)
@@ -362,7 +363,8 @@ def channel_run(setting, vdd, rx_code, centre, step, pulses=()):
     write_sources(setting.folder, vdd, codes, pulses=received, charges=charges,
                   grids=[(bit, centre - reach, centre + reach) for bit in range(SETTLE, len(codes))])
     spice.run(setting, "channel", [*spice.deck_body(ROOT / "benches/model_channel.sp"), *channel_control(len(codes))], minutes=25)
-    rows = strobe_values(setting, vdd, len(codes))
+    table = read_table(setting.folder / "channel.txt", 6)
+    rows = strobe_values(table, vdd, len(codes))
     clock, opening, strobe, quiet = rows[SETTLE]
     lags, gains = [], []
     for (bit, charge, moment), (edge, _, strobe_edge, value) in zip(charges, rows[SETTLE + 1:]):
@@ -377,7 +379,7 @@ def channel_run(setting, vdd, rx_code, centre, step, pulses=()):
 
     # The template as the channel shapes it, in the quiet bit: the swing of the integration nodes
     # reaches tp and tn through the followers' gate-drain capacitance, which the multiplier run lacks.
-    time, *_, drain = read_table(setting.folder / "channel.txt", 6)
+    time, *_, drain = table
     grid = template_grid()
     template = np.interp(clock + grid, time, drain)
     integration = {"capacitance_f": float(np.exp(-intercept)), "growth_per_s": float(growth), "window_open_s": float(opening - clock),
