@@ -213,10 +213,10 @@ slow_hot (ss, 1.08 V, 70 C, wcs passives) and fast_cold (ff, 1.32 V, 0 C, bcs pa
      - extracted
    * - CPU time of one 98-bit link run in CI, s
      -
-     - 966 to 993
-     - 944
-     - 948
-     - 983
+     - 935 to 942
+     - 965
+     - 909
+     - 940
      - extracted
    * - Multiplier bandwidth, RF port to output current, GHz (mult_ac)
      - >= 5
@@ -543,11 +543,11 @@ step from the centre) and three at the check code on rx_code's other side, on tr
 model runs the same pulses at the same codes. The worst error of outp - outn at the strobe is 2.23,
 5.59, 3.11 and 2.11 % at typ, slow_cold, slow_hot and fast_cold, against a limit of 10 %. The bench
 steps at up to 20 ps; at 10 ps it reads 4.99 and 2.92 % at slow_cold and fast_cold, and at 5 ps 4.93
-and 3.13 % (design runs), so the figure at 20 ps lies within 0.8 points of the settled one. The
-largest errors fall on the bits placed one step late, where the correlation is small and the
-multiplier's charge has an even part, the same for either sign of the pulse (0.13 fC against an odd
-part of 3.5 fC at slow_cold), which the linear model leaves out: it makes the transistors' -20 mV bit
-there smaller and their +10 mV bit larger than the model's.
+and 3.13 % (design runs on the extracted core, model against transistors), so the figure at 20 ps
+lies within 0.8 points of the settled one. The largest errors fall on the bits placed one step late,
+where the correlation is small and the multiplier's charge has an even part, the same for either sign
+of the pulse (0.13 fC against an odd part of 3.5 fC at slow_cold), which the linear model leaves out:
+it makes the transistors' -20 mV bit there smaller and their +10 mV bit larger than the model's.
 
 The model_ber bench runs the model bench's block simulations at typ itself, through the sign-off's
 netlist, so its parameters are those of the extracted core, and takes the receiver's per-bit noise
@@ -844,8 +844,8 @@ at least -1. The offset sigma at slow_hot (section 6) is 4.12 mV over 30 samples
 against at most 4. The logic
 bench's parameter files come from the schematic before the pair's gates were AC-coupled; written
 again from the present schematic they make two of its 39 cases fail
-(``model_params_earlier_schematic``). The last clean-clone CI took 254.6 CPU minutes against its
-budget of 200; its model bench and the planted fault that reruns that bench took 48.3 minutes of it
+(``model_params_earlier_schematic``). The last clean-clone CI took 239.7 CPU minutes against its
+budget of 200; its model bench and the planted fault that reruns that bench took 50.6 minutes of it
 (README, run time; ``ci_cpu_budget``). Signoff's own extraction gives the shorted switch dummies a false source area,
 which the project's netlist corrects (``tool_shorted_dummy_area``). Signoff's drc, the kit's KLayout
 deck, does not report two lines wider than 10 um closer than 0.6 um (rules M1.f to M5.f);

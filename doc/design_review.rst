@@ -303,8 +303,8 @@ note 5.10) unless stated.
      - The own netlist, one transient an offset sample, a step schedule for the template bench, KLU,
        faults on short benches (design notes 5.10 to 5.16); the link's deck kept, as every cheaper form
        was less accurate (design note 5.11); the later resets delayed by one RC node instead of five
-       delay cells (design notes 3.10 and 5.23). The last clean clone took 254.6 CPU minutes and
-       41.4 minutes on 8 cores, over the budget, 48.3 of them in the model bench and its planted
+       delay cells (design notes 3.10 and 5.23). The last clean clone took 239.7 CPU minutes and
+       41.1 minutes on 8 cores, over the budget, 50.6 of them in the model bench and its planted
        fault (design note 5.24; ``ci_cpu_budget``).
      - ``time bash .ci/run`` on a clean clone, CPU and wall time in the README.
    * - 24
@@ -323,7 +323,7 @@ note 5.10) unless stated.
      - The CPU row could not be met even in principle by the plan's own ceilings.
      - serious
      - At most 200 CPU minutes as built and 230 with the later modes, a mode's transistor rows at one
-       corner in CI. Not met on the last clean clone (254.6 CPU minutes); an earlier one of the
+       corner in CI. Not met on the last clean clone (239.7 CPU minutes); an earlier one of the
        benches before design note 5.24 took 196.1 (finding 23, ``ci_cpu_budget``).
      - ``time bash .ci/run`` on a clean clone.
    * - 31

@@ -84,7 +84,7 @@ Further figures of the same run, which carry no limit:
 | delay step of the running channel, ps (model bench) | 15.2 | 28.9 | 25.6 | 10.9 |
 | eye at 10 mV, mV (link) | 9.66 | | | |
 | model AWGN loss with 3.4 and 6.8 mV of offset at the port, dB (model_ber) | 2.73, 5.04 | | | |
-| CPU time of one 98-bit link run in CI, s | 966 to 993 | 944 | 948 | 983 |
+| CPU time of one 98-bit link run in CI, s | 935 to 942 | 965 | 909 | 940 |
 
 The corners do not bound the noise. It is highest at 1.08 V and 70 C, where the multiplier's G is
 smallest (doc/datasheet.rst, section 4). The offset mean is that of the 30 samples at typ; the mean
@@ -95,35 +95,34 @@ misses its own row: most dies lie within 5 mV, and a few lie 10 to 18 mV out, wh
 and that of the multiplier's triodes meet (design note 1.9); the figure over 100 samples comes from
 `make offset-slow-hot` on the design as committed, outside CI for its 60 to 85 CPU minutes. The
 model bench steps at up to 20 ps; its worst error lies within 0.8 points of the figure at 10 and 5 ps,
-which differ by 0.1 to 0.2 points (design runs at slow_cold and fast_cold, doc/datasheet.rst,
-section 8). The open rows and the parts not built yet are listed, with their figures and reasons, in
+which differ by 0.1 to 0.2 points (design runs at slow_cold and fast_cold on the extracted core,
+doc/datasheet.rst, section 8). The open rows and the parts not built yet are listed, with their figures and reasons, in
 `signoff/pending`.
 
 ### Run time
 
 The last clean-clone run (`git clone`, then `time bash .ci/run` with an empty HOME, 8 cores, the
-design as committed) took 41.4 minutes of wall time and 254.6 CPU minutes (252.7 user, 1.9 sys),
+design as committed) took 41.1 minutes of wall time and 239.7 CPU minutes (238.0 user, 1.7 sys),
 over the 200 CPU minutes that CI may take (`ci_cpu_budget` in `signoff/pending`). The model bench,
 which lets the channel settle for five bits in each of its runs and steps every measured bit on the
 same source points (design note 5.24), and the planted fault that reruns it at four corners took
-48.3 minutes, against about 25 in the earlier run of the bench. The machine's speed varies from run
-to run: a 98-bit link run took 944 to 993 s here, 846 to 906 s in the fastest earlier clean-clone
-run and 1187 to 1284 s in the slowest; a design run (`make ber`, at low priority) ran beside this
-one for its first 18 minutes. By bench, from the wall time of each run folder
+50.6 minutes, against about 25 in the earlier run of the bench. The machine's speed varies from run
+to run: a 98-bit link run took 909 to 965 s here, 846 to 906 s in the fastest earlier clean-clone
+run and 1187 to 1284 s in the slowest. By bench, from the wall time of each run folder
 (`tools/cpu_split.py build/signoff/dolir`; every ngspice run is one thread, so this is its CPU time,
 a little more on a loaded machine), against the fastest earlier run (196.1 CPU minutes):
 
 | Bench | Runs | Minutes | Earlier run |
 |---|---|---|---|
-| link | 5 of 98 bits | 88.1 | 78.8 |
-| offset | 80 samples | 58.0 | 45.9 |
-| bit_noise | 5 | 38.4 | 27.6 |
-| model | 4 | 26.6 | 13.2 |
-| faults | 3 (model at four corners, noise_4g, logic bench) | 23.1 | 13.2 |
-| template | 32 | 8.2 | 7.9 |
-| model_ber, logic_flow, window_gain, noise, mult_ac, az_step | | 16.9 | 11.9 |
-| all run folders | | 259.5 | 198.4 |
-| user + sys of the whole CI | | 254.6 | 196.1 |
+| link | 5 of 98 bits | 84.6 | 78.8 |
+| offset | 80 samples | 53.0 | 45.9 |
+| bit_noise | 5 | 31.3 | 27.6 |
+| model | 4 | 24.5 | 13.2 |
+| faults | 3 (model at four corners, noise_4g, logic bench) | 27.4 | 13.2 |
+| template | 32 | 8.1 | 7.9 |
+| model_ber, logic_flow, window_gain, noise, mult_ac, az_step | | 14.2 | 11.9 |
+| all run folders | | 243.1 | 198.4 |
+| user + sys of the whole CI | | 239.7 | 196.1 |
 
 The levers that brought CI down from 377 CPU minutes on the earlier design and Magic's netlist were
 each measured on one bench at one corner (design notes 5.10 to 5.16); the comparator's later resets
